@@ -7,7 +7,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all sim test clean
 
-all: build/keipipe_correct.vvp $(VENV)/ready
+all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Magic keeps going after a Tcl error, so the build checks that the GDS and the centroids appeared.
+build/gds/sha.gds: layout/sha.tcl layout/extblock.py
+	@mkdir -p build/layout build/gds
+	rm -f build/layout/sha.gds build/layout/centroids.txt $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s build/layout/sha.gds && test -s build/layout/centroids.txt || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd source=build/layout/sha.gds -rd target=$@
 
 build/keipipe_correct.vvp: rtl/keipipe_correct.sv
 	@mkdir -p build

@@ -14,8 +14,10 @@ XMsrccas vcasn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68
 * Replica of two I-V fingers at their current density, on 42 kOhm so that the tails sit near 0.42 V
 XMrefdiode vref vref rtail vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XRtail rtail vss vss rppd w=0.5u l=81.7u
-* 2 pF keeps the sense pair's gate coupling off vref, which otherwise costs 10 degrees of phase margin
-XCref vref vss cap_cmim w=36.5u l=36.5u
+* 2 pF keeps the sense pair's gate coupling off vref, which otherwise costs 10 degrees of phase margin.
+* Drawn as two units, each half the capacitance of one 36.5 um square with its perimeter.
+XCref1 vref vss cap_cmim w=25.795u l=25.795u
+XCref2 vref vss cap_cmim w=25.795u l=25.795u
 
 * NMOS CASCODE BIAS
 * Replica of one cascode finger on 75 kOhm, for pair drains near 0.8 V
@@ -53,9 +55,12 @@ XMdmnn holdn phb holdn vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4
 XMdmpn holdn ph holdn vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * HOLD CAPACITORS
-* 1.3 pF, plus 0.7 pF of V-I gate, for 2 pF per held gate
-XChp holdp vss cap_cmim w=29.5u l=29.5u
-XChn holdn vss cap_cmim w=29.5u l=29.5u
+* 1.3 pF, plus 0.7 pF of V-I gate, for 2 pF per held gate.
+* Two units a side, drawn as a common-centroid checkerboard.
+XChp1 holdp vss cap_cmim w=20.845u l=20.845u
+XChp2 holdp vss cap_cmim w=20.845u l=20.845u
+XChn1 holdn vss cap_cmim w=20.845u l=20.845u
+XChn2 holdn vss cap_cmim w=20.845u l=20.845u
 
 * V-I PAIR
 * Same devices and cascodes as the I-V pair
@@ -93,13 +98,21 @@ XMlddiode loopout loopout vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72
 * 48/0.5 carries 108 uA with 0.25 V margin, and is short to keep the loopout pole well above the 19 MHz crossover
 XMloadp loadcp loopin vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 XMloadn loadcn loopin vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
-* 72/0.5 cascodes keep the load current flat over the 0.2 V input swing
-XMloadcp inp vcasp loadcp vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u
-XMloadcn inn vcasp loadcn vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u
+* 72/0.5 cascodes keep the load current flat over the 0.2 V input swing. Eight fingers, so that
+* the layout splits each into two equal units.
+XMloadcp inp vcasp loadcp vdd sg13_hv_pmos w=72u l=0.5u ng=8 ad=13.68p as=16.38p pd=75.04u ps=93.64u
+XMloadcn inn vcasp loadcn vdd sg13_hv_pmos w=72u l=0.5u ng=8 ad=13.68p as=16.38p pd=75.04u ps=93.64u
 
 * MATCHING CAPACITOR
-* 10 pF in two halves, because one cmim is limited to 8 pF
-XCmatch1 inn vdd cap_cmim w=57.68u l=57.68u
-XCmatch2 inn vdd cap_cmim w=57.68u l=57.68u
+* 10 pF in two halves of four 28.81 um units, the largest the layout generator draws, with the
+* capacitance of the 57.68 um squares they replace. The halves are interleaved as a checkerboard.
+XCmatch1a inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1b inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1c inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1d inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2a inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2b inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2c inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2d inn vdd cap_cmim w=28.81u l=28.81u
 
 .ends sha
