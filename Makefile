@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test clean
+.PHONY: all sim test clean layout-plot
 
 all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds
 
@@ -35,6 +35,10 @@ test: all
 sim: all
 	signoff sim signoff/keipipe.toml dynamic --corner tt
 	$(PYTHON) benches/spectrum_plot.py $(DYNAMIC_RUN) build/plots/spectrum.png
+
+# The committed picture of the layout, remade by hand after a layout change
+layout-plot: build/gds/sha.gds
+	klayout -zz -r layout/plot.py -rd source=build/gds/sha.gds -rd target=doc/sha_layout.png
 
 clean:
 	rm -rf build

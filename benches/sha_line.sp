@@ -3,6 +3,11 @@ keipipe sha_line: held current of the sample-and-hold over full scale
 .include benches/next_input.spice
 .include benches/photodiode.spice
 .include cells/stage.spice
+* Only listed cells are supplied, and a configuration that lists these drops the copies.
+.include cells/doubler.spice
+.include cells/ccmp.spice
+.include cells/bias.spice
+.include cells/clkgen.spice
 
 * PHOTOCURRENT STAIRCASE
 * 0 to 128 uA in 4 uA steps, one a period, each moving 10 ns after the sample before it.

@@ -16,8 +16,8 @@ XMrefdiode vref vref rtail vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd
 XRtail rtail vss vss rppd w=0.5u l=81.7u
 * 2 pF keeps the sense pair's gate coupling off vref, which otherwise costs 10 degrees of phase margin.
 * Drawn as two units, each half the capacitance of one 36.5 um square with its perimeter.
-XCref1 vref vss cap_cmim w=25.795u l=25.795u
-XCref2 vref vss cap_cmim w=25.795u l=25.795u
+XCref1 vref vss cap_cmim w=25.79u l=25.79u
+XCref2 vref vss cap_cmim w=25.79u l=25.79u
 
 * NMOS CASCODE BIAS
 * Replica of one cascode finger on 75 kOhm, for pair drains near 0.8 V
@@ -57,10 +57,10 @@ XMdmpn holdn ph holdn vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.6
 * HOLD CAPACITORS
 * 1.3 pF, plus 0.7 pF of V-I gate, for 2 pF per held gate.
 * Two units a side, drawn as a common-centroid checkerboard.
-XChp1 holdp vss cap_cmim w=20.845u l=20.845u
-XChp2 holdp vss cap_cmim w=20.845u l=20.845u
-XChn1 holdn vss cap_cmim w=20.845u l=20.845u
-XChn2 holdn vss cap_cmim w=20.845u l=20.845u
+XChp1 holdp vss cap_cmim w=20.84u l=20.84u
+XChp2 holdp vss cap_cmim w=20.84u l=20.84u
+XChn1 holdn vss cap_cmim w=20.84u l=20.84u
+XChn2 holdn vss cap_cmim w=20.84u l=20.84u
 
 * V-I PAIR
 * Same devices and cascodes as the I-V pair

@@ -28,12 +28,13 @@ array set size {
     dmp      {sg13_hv_pmos 4 0.4}
 }
 
-# Capacitor units: side of one cap_cmim unit and units per net or half
-set hold_unit 20.845
+# Capacitor units: side of one cap_cmim unit (the generator draws on a 0.01 um grid) and units
+# per net or half
+set hold_unit 20.84
 set hold_units 2
 set match_unit 28.81
 set match_units 4
-set ref_unit 25.795
+set ref_unit 25.79
 set ref_units 2
 
 # rppd lengths (w = 0.5)

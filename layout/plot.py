@@ -1,0 +1,16 @@
+# Draws a GDS into a PNG with the kit's layer colours.
+# klayout -zz -r layout/plot.py -rd source=build/gds/sha.gds -rd target=doc/sha_layout.png
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(source, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.zoom_fit()
+view.save_image(target, 1000, 1000)
+print("plot: wrote " + target)
