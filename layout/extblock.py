@@ -1,12 +1,12 @@
-# Adds EXTBlock (111/0) over the body of every rppd, which Magic's GDS leaves out. KLayout's
-# reader and Magic's own GDS input both need it to see the resistor.
-# klayout -zz -r layout/extblock.py -rd source=IN.gds -rd target=OUT.gds
 import pya
 
 layout = pya.Layout()
 layout.read(source)
 salicide_block = layout.find_layer(28, 0)
 extblock = layout.layer(111, 0)
+
+# Magic writes rppd without EXTBlock, and Magic's own GDS input needs it to see the resistor.
+# It covers the same body as the resistor's SalBlock.
 count = 0
 for cell in layout.each_cell():
     if not cell.name.startswith("rppd"):

@@ -1,5 +1,3 @@
-# Draws a GDS into a PNG with the kit's layer colours.
-# klayout -zz -r layout/plot.py -rd source=build/gds/sha.gds -rd target=doc/sha_layout.png
 import os
 
 import pya

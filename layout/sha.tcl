@@ -1,8 +1,3 @@
-# Draws the sha from the kit's device generators and writes GDS.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sha.tcl
-# Output goes to build/layout/sha.gds (before the EXTBlock step) and the centroid lines to stdout.
-
 # SIZES
 # Finger width and length of each device family, as in cells/sha.spice. Finger counts go with
 # the units in the rows below, and a matched device is always split into equal units.
@@ -176,8 +171,8 @@ set stack {
 
 # TRUNKS
 # Metal4 verticals that join a net's tracks: {net lane ends...}. Lane -k lies k lanes left of the
-# rows and +k right of them, and x:VALUE sets the position. An end is row.gate or row.sd (that
-# row's track of the net) or a plain y.
+# rows and +k right of them. An end is row.gate or row.sd (that row's track of the net), or top
+# or bottom (the edge of the rows, for a port).
 set trunks {
     {inp -1 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
     {inp +2 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
@@ -262,7 +257,6 @@ foreach {name gate_tracks sd_tracks} $stack {
         set half [expr {max($half, [unit_height $item])}]
     }
     set row_y($name) [expr {$last - $track_clearance - $half}]
-    set row_half($name) $half
     set last [expr {$row_y($name) - $half - $track_clearance + $track_pitch}]
     foreach net [lindex $lower 1] {
         set last [expr {$last - $track_pitch}]
@@ -288,11 +282,11 @@ foreach name $row_order {
 set lane_start [expr {$reach + 1.5}]
 proc lane_x {lane} {
     global lane_start lane_pitch
-    if {[string match x:* $lane]} { return [string range $lane 2 end] }
     set sign [expr {$lane < 0 ? -1 : 1}]
     return [expr {$sign * ($lane_start + (abs($lane) - 1) * $lane_pitch)}]
 }
-set lanes_used 10
+set lanes_used 0
+foreach trunk $trunks { set lanes_used [expr {max($lanes_used, abs([lindex $trunk 1]))}] }
 set vss_x [expr {$lane_start + $lanes_used * $lane_pitch + 1.2}]
 set vdd_x [expr {$vss_x + 2.6}]
 set power_width 1.6
@@ -426,15 +420,23 @@ foreach trunk $trunks {
     foreach end $ends {
         if {$end eq "top"} { lappend ys $stack_top; continue }
         if {$end eq "bottom"} { lappend ys $stack_bottom; continue }
-        if {[string is double $end]} { lappend ys $end; continue }
         lassign [split $end .] name side
         set y [track_of $name $side $net]
         lappend ys $y
         via 3 $x $y
         lappend track_x($name.$side.$net) $x
     }
-    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
-    lappend trunk_ends($net) [list $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    if {[info exists lane_use($lane)]} {
+        foreach {other other_low other_high} $lane_use($lane) {
+            if {$low < $other_high + 1.0 && $high > $other_low - 1.0} {
+                error "trunks of $net and $other overlap in lane $lane"
+            }
+        }
+    }
+    lappend lane_use($lane) $net $low $high
+    vwire m4 $x $low $high 0.4
 }
 
 # Power nets on tracks go to both lanes
@@ -654,17 +656,6 @@ foreach key [array names track_y] {
 }
 
 # PORTS
-proc lane_end {lane which} {
-    global trunk_ends
-    foreach {net} [array names trunk_ends] {
-        foreach segment $trunk_ends($net) {
-            lassign $segment x low high
-            if {abs($x - [lane_x $lane]) < 0.01} { lappend found [list $low $high] }
-        }
-    }
-    set ends [lsort -real -index [expr {$which eq "top" ? 1 : 0}] $found]
-    return [lindex [lindex $ends [expr {$which eq "top" ? "end" : 0}]] [expr {$which eq "top" ? 1 : 0}]]
-}
 port_label vdd m4 [expr {-$vdd_x}] [expr {$layout_top - 0.5}]
 port_label vss m4 [expr {-$vss_x}] [expr {$layout_top - 0.5}]
 port_label inp m4 [lane_x -1] [track_of iv gate inp]

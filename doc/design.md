@@ -59,3 +59,40 @@ With b_k = hi_k + lo_k for stage k and f = raw2 + raw1 + raw0, the code is
     code = 64·b1 + 32·b2 + 16·b3 + 8·b4 + 4·b5 + 2·b6 + f
 
 which runs from 0 to 255. Code c covers inputs from −64 + 0.5c to −63.5 + 0.5c uA.
+
+## Layout of the sha
+
+The sha is drawn by layout/sha.tcl in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd), and `make all` writes build/gds/sha.gds. The cell is 230 by 323 um. Every transistor is split into units of whole fingers, each unit a generated device with its own guard ring, and a matched device always into equal units. The unit sizes sit in one table at the top of the script.
+
+The transistors lie in eleven rows, PMOS above NMOS, each centred on the cell's vertical axis:
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| pmir | output mirrors Mmirp, Moutp, Moutn, Mmirn | 7-finger units as mirp outp outn mirn mirn outn outp mirp |
+| pmirc | their cascodes | the same order in 14-finger units |
+| pload | CM loads and load cascodes | A B B A of 3- and 4-finger units |
+| pmisc | Mcasp, Msrccas, Mbp, Msrcref, Mfix, Mlddiode | one unit each |
+| nmisc | Mrefdiode, Mcasdiode, CM amplifier | sense and reference devices as 1-finger units, sp rp sn rn rn sn rp sp |
+| ivc | I-V cascodes | A B B A of 7-finger units |
+| iv | I-V pair | A B B A of 14-finger units |
+| tail | Mbias, Msinkp, Msinkc, Matail, both tails | tails A B B A of 14-finger units, Matail in two units at the ends |
+| vic | V-I cascodes | A B B A of 7-finger units |
+| vi | V-I pair | A B B A of 14-finger units |
+| switch | transmission gates and their dummies | mirror images about the axis, PMOS outside |
+
+Every matched row ends in 2-finger dummies (1-finger in nmisc) whose gates, drains and sources are tied to the guard ring. LVS drops them as shorted devices, so the schematic does not list them.
+
+Gates leave each unit upward or downward on metal2 from the gate strap, drains and sources leave the other way, and both land on metal3 tracks beside the row. Each row has its own tracks, so that the stubs of two facing rows never meet, and metal4 trunks join a net's tracks across rows. Trunks run in lanes beside the rows, p nets on the left and n nets in the mirrored lane on the right. inp and inn have a lane on each side. vss and vdd run as wide metal4 lanes down both edges, and every row's outer guard rings reach them on metal1. vss tracks lie between the held gates' tracks and the input tracks.
+
+The capacitors sit below the rows in two rows of units around one horizontal gap. The four hold capacitor units form a checkerboard in the middle (holdp at bottom left and top right), flanked by the eight units of the matching capacitor, whose two halves are also a checkerboard. Each unit's top plate reaches a metal3 wire in the gap by a topmetal1 tab and a via stack. holdp and holdn come down the axis on two metal4 trunks 3 um apart. Bottom plates are joined by metal5 straps. The reference capacitor's two units are at the bottom. The three rppd resistors stand as straight bars outside the supply lanes, each with one end on its net's track.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd, vss | metal4 | outer lanes, top |
+| inp, inn | metal4 | innermost lanes, at the I-V row |
+| outp, outn, loopin, loopout | metal4 | lanes, top edge of the rows |
+| ibias, ph, phb | metal4 | lanes, bottom edge of the rows |
+
+The layout differs from the first schematic in two ways, both kept in cells/sha.spice so that LVS compares like with like. The capacitors are listed as the units that are drawn, each sized for the capacitance of the square it replaces (area and perimeter), because the generator draws at most 30 um a side. The load cascodes have eight fingers of 9 um instead of nine of 8 um, so that each splits into two equal units.
+
+Extraction is capacitance only and mismatch is drawn per instance, so no simulation sees where a unit lies. The script therefore prints the area-weighted centroid of both halves of every matched group into build/layout/centroids.txt, and `make test` fails when any pair of centroids lies more than 0.5 um apart (tests/test_centroids.py). In the present layout every pair coincides.

@@ -14,6 +14,19 @@ Each entry is a failure met while building the first cut of keipipe, with its ca
 - **Switch charge gave +0.46% gain at slow without dummies.** The half-size dummies bring it within 0.02%.
 - **Offset under mismatch.** An 8-seed mismatch run of the sha alone gave an offset sigma of 2.4 uA (range −2.1 to +4.5 uA) and a gain sigma of 0.53%. About 1.7 uA comes from the I-V and V-I pairs, 1.2 uA from the output mirrors and 1.0 uA from the loads. The locked offset rows are judged at the corners without mismatch, but 2.4 uA is about 5 LSB at the converter input, so the next round of mismatch work must cut it, at the cost of area and input capacitance.
 
+### Layout
+
+Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come from `signoff run` with `--only drc,lvs` on trial layouts in a scratch configuration, capacitances from `signoff extract signoff/sha.toml sha`.
+
+- **Gate vias on the generator's gate strap failed V1.c and V1.c1.** With several fingers and no gate vias, the MOS generator joins the gates with a metal1 strap only 0.16 um tall, which cannot enclose a 0.19 um cut. Each gate via now sits on a 0.21 um metal1 pad that reaches down over its finger, clear of the drain and source stripes.
+- **A metal1 bar over the guard rings failed M1.e.** Merged with the ring, it made a wide line 0.21 um from the gate strap, where 0.22 um is needed. Neighbouring rings are now joined by short bridges at mid-height between the units, and the outer rings run to the supply lanes.
+- **pSD.j with the bottom gate contact left out.** The generator's guard ring then lies too close to the gate on that side. Every unit has both gate contacts.
+- **rppd with vias failed M2.d.** The via pads on its contacts are below the metal2 area limit. The resistors are drawn without vias and joined on metal1.
+- **LVS found Rcasp's vdd end open.** The resistor reaches above the rows, and the supply lanes stopped at the rows. The lanes now cover the resistors.
+- **Held gates coupled to the input.** The first extraction gave 5.8 fF from holdn to inn and 2.7 fF from holdp to inp, because the V-I row's holdn track lay beside the switch row's inn track over the whole row. vss tracks now lie between the held gates' tracks and the input tracks, and the switches right of the axis are mirrored, which leaves 3.6 fF and 2.6 fF (0.2% of a 2 pF held gate). Each held gate also carries 10.7 to 11.2 fF to tailvi and to its V-I drain, nearly equal on both sides.
+- **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid. The hold and reference units are now 20.84 and 25.79 um, on that grid.
+- **Run time of the extracted sha.** Magic extracts every finger as its own transistor (497 in all), so sha_line on the extracted sha takes about 28 CPU minutes at tt against about 13 on the schematic, and 22 at fast (`/usr/bin/time -v signoff sim signoff/sha.toml sha_line --corner fast`, 1312 s of user time).
+
 ## Bias
 
 - **A loop that could sit at zero current.** A separately biased cascode made a second stable state. A plain feed sink broke the loop but sat at 2 V against 0.4 V on the reference, and the block lines came out 5% high. The input diode is now lifted by a resistor, with a cascoded feed sink, and the lines are within 0.2%.
