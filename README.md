@@ -15,14 +15,14 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block, kit models, estimated wire loads) in ngspice, with the correction logic co-simulated in Icarus. None comes from the model or from a layout, because neither exists yet. The run is named in each row: `signoff sim signoff/keipipe.toml BENCH --corner CORNER`, or `signoff run signoff/keipipe.toml` for the whole table.
+The S/H rows come from the drawn sha: the netlist that Magic extracts from its layout (capacitance only), simulated in ngspice by `signoff run signoff/sha.toml`. Every other figure comes from the schematic (hand-written SPICE of every block, kit models, estimated wire loads), with the correction logic co-simulated in Icarus. None comes from the model, which does not exist yet. The run is named in each row: `signoff sim signoff/keipipe.toml BENCH --corner CORNER`, or `signoff run signoff/keipipe.toml` for the whole table.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale | at most 0.25 uA | 0.0086 uA | fast |
-| S/H gain error | within ±1% | +0.159% | fast |
-| S/H offset | within ±1 uA | −0.020 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0035 uA | tt, 3.6 V |
+| S/H line error over full scale, extracted | at most 0.25 uA | 0.0097 uA | fast |
+| S/H gain error, extracted | within ±1% | +0.151% | fast |
+| S/H offset, extracted | within ±1 uA | −0.038 uA | tt |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0035 uA (schematic); 0.0071 uA at 2.7 V extracted | tt, 3.6 V; tt, 2.7 V |
 | Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9982 | slow |
 | Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9982 | slow |
 | Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9982 | tt, 2.7 V |
@@ -37,7 +37,11 @@ Every figure below comes from the schematic (hand-written SPICE of every block, 
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
 | Power while converting | at most 37 mW | 32.75 mW | tt, 3.3 V |
 
-All figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0054, 0.0072 and 0.0097 uA, the gain error +0.055, −0.027 and +0.151%, and the offset −0.038, −0.031 and −0.035 uA. The offset is that of corners without mismatch, so symmetry makes it small, and the 2.4 uA sigma of the schematic's mismatch run (doc/design_notes.md) stands beside it. The extracted figure at 2.7 V comes from `signoff sim signoff/keipipe.toml sha_line --corner tt`, stopped after that run. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+
+![Layout of the sha](doc/sha_layout.png)
+
+The sha's layout (230 by 323 um) is drawn by layout/sha.tcl, and the picture is made from build/gds/sha.gds by layout/plot.py (`make layout-plot`). doc/design.md describes it.
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
@@ -47,7 +51,7 @@ Rows not met, and parts not built yet, are listed in signoff/pending, which CI p
 
 ## Tools
 
-The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, Yosys with read_slang, GNU make and Python 3 with venv. The IHP SG13G2 PDK must be under `$PDK_ROOT/ihp-sg13g2`. NumPy and Matplotlib come from PyPI into build/venv.
+The project needs these tools on PATH: `signoff` (the sign-off command), ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, Yosys with read_slang, Magic 8.3, KLayout (run as `klayout -zz`), GNU make and Python 3 with venv. The IHP SG13G2 PDK must be under `$PDK_ROOT/ihp-sg13g2`. NumPy and Matplotlib come from PyPI into build/venv.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -64,14 +68,17 @@ On a fresh machine two commands do all the set-up:
 
 The CI run named above took 2868 s of wall time on 8 cores (`.ci/run`, which prints it). Its longest single run is the dynamic bench at tt: `make sim`, which runs that bench alone, took 1716 s of user CPU time and 33 minutes of wall time (`/usr/bin/time -v make sim`, 2026-12-21, beside another job).
 
+signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners on the extracted sha: `/usr/bin/time -v signoff run signoff/sha.toml -j 2` took 3511 s of user CPU time and 39 minutes of wall time, beside other jobs. Magic extracts one transistor a finger (497 in the sha, against 46 MOS instances in its schematic), so sha_line takes about twice as long as on the schematic (1312 s of user time at fast), and the converter's benches, which now hold the extracted sha, will take longer than the times above. Their new times are not measured yet.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block. Leaves: sha, doubler, fanout, ccmp, clkgen, bias, lshift. Hierarchy: stage, flash, keipipe. |
+| layout/ | The sha's layout script for Magic, the step that adds EXTBlock to its GDS, and the plot script |
 | rtl/keipipe_correct.sv | Correction logic |
 | benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures |
 | analysis/ | Measurement code: lines, code statistics, SINAD, loop gain, waveform reading |
 | tests/ | Tests of the measurement code, with their inputs in tests/cases |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
-| doc/ | Design notes, design review and block interfaces; spectrum.png is generated by benches/spectrum_plot.py from the `make sim` run |
+| signoff/ | The sign-off configurations (keipipe.toml for the converter, sha.toml for the drawn sha), their locked limits and the pending list |
+| doc/ | Design notes, design review and block interfaces; spectrum.png is generated by benches/spectrum_plot.py from the `make sim` run, sha_layout.png by layout/plot.py |

@@ -96,3 +96,5 @@ The capacitors sit below the rows in two rows of units around one horizontal gap
 The layout differs from the first schematic in two ways, both kept in cells/sha.spice so that LVS compares like with like. The capacitors are listed as the units that are drawn, each sized for the capacitance of the square it replaces (area and perimeter), because the generator draws at most 30 um a side. The load cascodes have eight fingers of 9 um instead of nine of 8 um, so that each splits into two equal units.
 
 Extraction is capacitance only and mismatch is drawn per instance, so no simulation sees where a unit lies. The script therefore prints the area-weighted centroid of both halves of every matched group into build/layout/centroids.txt, and `make test` fails when any pair of centroids lies more than 0.5 um apart (tests/test_centroids.py). In the present layout every pair coincides.
+
+On sha_line at tt the extracted sha gives a line error of 0.0054 uA, a gain error of +0.055% and an offset of −0.038 uA, against 0.0024 uA, +0.063% and −0.020 uA for the schematic in the same configuration (`signoff sim signoff/sha.toml sha_line --corner tt`, with and without `--schematic`). The extracted figures at every corner are in the README.
