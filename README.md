@@ -22,7 +22,7 @@ The S/H rows come from the drawn sha: the netlist that Magic extracts from its l
 | S/H line error over full scale, extracted | at most 0.25 uA | 0.0097 uA | fast |
 | S/H gain error, extracted | within ±1% | +0.151% | fast |
 | S/H offset, extracted | within ±1 uA | −0.038 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0035 uA (schematic); 0.0071 uA at 2.7 V extracted | tt, 3.6 V; tt, 2.7 V |
+| S/H line error at 2.7 V and 3.6 V (typical process), extracted | at most 0.25 uA | 0.0071 uA | tt, 2.7 V |
 | Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9982 | slow |
 | Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9982 | slow |
 | Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9982 | tt, 2.7 V |
@@ -37,7 +37,7 @@ The S/H rows come from the drawn sha: the netlist that Magic extracts from its l
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
 | Power while converting | at most 37 mW | 32.75 mW | tt, 3.3 V |
 
-The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0054, 0.0072 and 0.0097 uA, the gain error +0.055, −0.027 and +0.151%, and the offset −0.038, −0.031 and −0.035 uA. The offset is that of corners without mismatch, so symmetry makes it small, and the 2.4 uA sigma of the schematic's mismatch run (doc/design_notes.md) stands beside it. The extracted figure at 2.7 V comes from `signoff sim signoff/keipipe.toml sha_line --corner tt`, stopped after that run. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0054, 0.0072 and 0.0097 uA, the gain error +0.055, −0.027 and +0.151%, and the offset −0.038, −0.031 and −0.035 uA. The offset is that of corners without mismatch, so symmetry makes it small, and the 2.4 uA sigma of the schematic's mismatch run (doc/design_notes.md) stands beside it. The supply-end figures, 0.0071 uA at 2.7 V and 0.0044 uA at 3.6 V, come from the 2.7 V run of `signoff sim signoff/keipipe.toml sha_line --corner tt` (stopped after it) and from the same command with `--at vdd=3.6`, on the extracted sha with the other blocks' schematics. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
 
 ![Layout of the sha](doc/sha_layout.png)
 
