@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test clean
+.PHONY: all sim test noise clean
 
 all: build/keipipe_correct.vvp $(VENV)/ready
 
@@ -25,6 +25,10 @@ test: all
 sim: all
 	signoff sim signoff/keipipe.toml dynamic --corner tt
 	$(PYTHON) benches/spectrum_plot.py $(DYNAMIC_RUN) build/plots/spectrum.png
+
+# Recorded outside CI: the front end's noise estimate at each corner (doc/design_notes.md)
+noise: all
+	signoff sim records/noise.toml noise --corner tt,slow,fast -j 3
 
 clean:
 	rm -rf build

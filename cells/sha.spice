@@ -11,20 +11,21 @@ XMsrcref vref vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u
 XMsrccas vcasn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * CM REFERENCE
-* Replica of two I-V fingers at their current density, on 42 kOhm so that the tails sit near 0.42 V
-XMrefdiode vref vref rtail vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XRtail rtail vss vss rppd w=0.5u l=81.7u
-* 2 pF keeps the sense pair's gate coupling off vref, which otherwise costs 10 degrees of phase margin
+* Replica of four I-V fingers at their current density, on 46 kOhm so that the tails sit near 0.46 V
+XMrefdiode vref vref rtail vss sg13_hv_nmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
+XRtail rtail vss vss rppd w=0.5u l=89.5u
+* 2 pF keeps the sense pair's gate coupling off vref
 XCref vref vss cap_cmim w=36.5u l=36.5u
 
 * NMOS CASCODE BIAS
-* Replica of one cascode finger on 75 kOhm, for pair drains near 0.8 V
-XMcasdiode vcasn vcasn rcas vss sg13_hv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Replica of two cascode fingers on 75 kOhm, for pair drains near 0.8 V
+XMcasdiode vcasn vcasn rcas vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XRcas rcas vss vss rppd w=0.5u l=147u
 
 * PMOS CASCODE BIAS
-* Replica of two cascode fingers below 45 kOhm, for about 0.45 V across each mirror device
-XRcasp vdd rcasp vss rppd w=0.5u l=87.5u
+* Replica of two cascode fingers below 75 kOhm. The output mirrors run near 0.45 V of overdrive and
+* need 0.6 V across them at fast, and the load cascodes still keep 0.3 V of margin at slow.
+XRcasp vdd rcasp vss rppd w=0.5u l=146u
 XMcasp vcasp vcasp rcasp vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * TAILS
@@ -33,43 +34,49 @@ XMtailiv tailiv ibias vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p
 XMtailvi tailvi ibias vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p pd=206.64u ps=221.24u
 
 * I-V PAIR
-* 224/1 for gm of 1.9 mS at 140 uA, so the input settles to 0.1% in about 50 ns
-XMivp ivdp inp tailiv vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMivn ivdn inn tailiv vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-* 112/1 cascodes, long for gain because they set how well the V-I drains follow
-XMivcp inp vcasn ivdp vss sg13_hv_nmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
-XMivcn inn vcasn ivdn vss sg13_hv_nmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
+* 896/2 for 2.3 mS at 140 uA. The area (1800 um2) and L = 2 um hold the two pairs' offset near 0.8 uA
+* sigma, and 8 um fingers keep the gate-resistance noise low.
+XMivp ivdp inp tailiv vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
+XMivn ivdn inn tailiv vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
+* 224/1 cascodes, so that the V-I drains follow and the pair keeps 0.1 V of margin at fast
+XMivcp inp vcasn ivdp vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
+XMivcn inn vcasn ivdn vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
 
 * TRACK SWITCHES
-* 4/0.45 and 8/0.4 settle the held gate in a few ns and inject little charge
-XMswnp inp ph holdp vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMswpp inp phb holdp vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMswnn inn ph holdn vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMswpn inn phb holdn vdd sg13_hv_pmos w=8u l=0.4u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 16/0.45 and 32/0.4. At slow the held gates sit near 1.4 V, where the NMOS is nearly off, and a smaller
+* PMOS left the held gate lagging the input by 7 ns.
+XMswnp inp ph holdp vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMswpp inp phb holdp vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMswnn inn ph holdn vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMswpn inn phb holdn vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 * Half-size dummies, clocked in antiphase
-XMdmnp holdp phb holdp vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMdmpp holdp ph holdp vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMdmnn holdn phb holdn vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMdmpn holdn ph holdn vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMdmnp holdp phb holdp vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMdmpp holdp ph holdp vdd sg13_hv_pmos w=16u l=0.4u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMdmnn holdn phb holdn vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMdmpn holdn ph holdn vdd sg13_hv_pmos w=16u l=0.4u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * HOLD CAPACITORS
-* 1.3 pF, plus 0.7 pF of V-I gate, for 2 pF per held gate
-XChp holdp vss cap_cmim w=29.5u l=29.5u
-XChn holdn vss cap_cmim w=29.5u l=29.5u
+* 1.5 pF in two units beside about 3 pF of V-I gate. More capacitance cuts the held kT/C noise, but the
+* charge it shares with the input at each sample then takes longer to settle than a full-scale step allows.
+XChp1 holdp vss cap_cmim w=22.4u l=22.4u
+XChp2 holdp vss cap_cmim w=22.4u l=22.4u
+XChn1 holdn vss cap_cmim w=22.4u l=22.4u
+XChn2 holdn vss cap_cmim w=22.4u l=22.4u
 
 * V-I PAIR
 * Same devices and cascodes as the I-V pair
-XMvip vidp holdp tailvi vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMvin vidn holdn tailvi vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMvicp mirp vcasn vidp vss sg13_hv_nmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
-XMvicn mirn vcasn vidn vss sg13_hv_nmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
+XMvip vidp holdp tailvi vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
+XMvin vidn holdn tailvi vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
+XMvicp mirp vcasn vidp vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
+XMvicn mirn vcasn vidn vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
 
 * OUTPUT MIRRORS
-* 112/1 keeps the saturation voltage below 0.3 V at 188 uA
-XMmirp pcp mirp vdd vdd sg13_hv_pmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
-XMmirn pcn mirn vdd vdd sg13_hv_pmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
-XMoutp pop mirp vdd vdd sg13_hv_pmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
-XMoutn pon mirn vdd vdd sg13_hv_pmos w=112u l=1u ng=14 ad=21.28p as=23.68p pd=117.32u ps=133.92u
+* 120/5 at 0.45 V of overdrive cut the mirrors' noise by a third and their offset from 1.3 to 0.25 uA
+* sigma against 112/1
+XMmirp pcp mirp vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
+XMmirn pcn mirn vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
+XMoutp pop mirp vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
+XMoutn pon mirn vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
 * 224/1 cascodes, wide for headroom at fast and long to hold the output ratio
 XMmircp mirp vcasp pcp vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
 XMmircn mirn vcasp pcn vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
@@ -77,22 +84,22 @@ XMoutcp outp vcasp pop vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd
 XMoutcn outn vcasp pon vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
 
 * CM AMPLIFIER
-* 20/1 sense devices near weak inversion for gm
-XMsensep vdd inp atail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-XMsensen vdd inn atail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-XMrefp loopout vref atail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-XMrefn loopout vref atail vss sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* 80 uA tail, eight units
-XMatail atail ibias vss vss sg13_hv_nmos w=56u l=2u ng=8 ad=10.64p as=12.74p pd=59.04u ps=73.64u
-* 30 uA carries most of the reference side, so the diode takes a sixth of the load current and the loop keeps 2 mS at 44 uA of load
-XMfix loopout vbp vdd vdd sg13_hv_pmos w=30u l=2u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
-* 8/0.5, one sixth of a load
-XMlddiode loopout loopout vdd vdd sg13_hv_pmos w=8u l=0.5u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 80/1 pairs near weak inversion for a loop transconductance above 2 mS at every corner
+XMsensep vdd inp atail vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+XMsensen vdd inn atail vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+XMrefp loopout vref atail vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+XMrefn loopout vref atail vss sg13_hv_nmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u
+* 200 uA tail, twenty units
+XMatail atail ibias vss vss sg13_hv_nmos w=140u l=2u ng=20 ad=26.6p as=28.7p pd=147.6u ps=162.2u
+* 70 uA keeps the amplifier near balance at 128 uA of photocurrent, where the pair drains have least margin
+XMfix loopout vbp vdd vdd sg13_hv_pmos w=70u l=2u ng=7 ad=14.8p as=14.8p pd=82.96u ps=82.96u
+* 48/1, half a load, so that the loopout pole stays well above the 15 MHz crossover
+XMlddiode loopout loopout vdd vdd sg13_hv_pmos w=48u l=1u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
 
 * CM LOADS
-* 48/0.5 carries 108 uA with 0.25 V margin, and is short to keep the loopout pole well above the 19 MHz crossover
-XMloadp loadcp loopin vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
-XMloadn loadcn loopin vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6 ad=9.12p as=11.52p pd=50.28u ps=66.88u
+* 96/1 carries up to 108 uA. The area and L = 1 um keep the pair's mismatch near 0.4 uA.
+XMloadp loadcp loopin vdd vdd sg13_hv_pmos w=96u l=1u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u
+XMloadn loadcn loopin vdd vdd sg13_hv_pmos w=96u l=1u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u
 * 72/0.5 cascodes keep the load current flat over the 0.2 V input swing
 XMloadcp inp vcasp loadcp vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u
 XMloadcn inn vcasp loadcn vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut of keipipe, with its cause and the fix. Figures come from schematic runs in ngspice at the corner named.
+Each entry is a failure met while building keipipe, with its cause and the fix. Figures come from schematic runs in ngspice at the corner named, unless an entry says otherwise.
 
 ## Sample-and-hold (sha)
 
@@ -13,6 +13,15 @@ Each entry is a failure met while building the first cut of keipipe, with its ca
 - **Phase margin 59° at 128 uA with ph low.** The sense pair's gate coupling pulled the reference node (about 50 kOhm) along. 2 pF of cmim on vref and short 48/0.5 loads bring the minimum to 64.8°.
 - **Switch charge gave +0.46% gain at slow without dummies.** The half-size dummies bring it within 0.02%.
 - **Offset under mismatch.** An 8-seed mismatch run of the sha alone gave an offset sigma of 2.4 uA (range −2.1 to +4.5 uA) and a gain sigma of 0.53%. About 1.7 uA comes from the I-V and V-I pairs, 1.2 uA from the output mirrors and 1.0 uA from the loads. The locked offset rows are judged at the corners without mismatch, but 2.4 uA is about 5 LSB at the converter input, so the next round of mismatch work must cut it, at the cost of area and input capacitance.
+
+The second round of the sha traded its offset, its noise and its settling against each other, because all three are set by the pairs and by the charge that the hold capacitors share with the input node. The runs below are DC and .noise runs of the sha with stage 1 as its load, and transients of the sha, stage 1 and the clock generator, made outside the sign-off configuration while sizing. The figures that the rows judge come from the benches named in the README.
+
+- **Offset sigma 2.15 uA.** A 30-seed DC mismatch run of the sha, tracking at zero input at tt, gave 1.88 uA from the I-V and V-I pairs, 1.26 uA from the output mirrors and 0.98 uA from the loads, each with the others' mismatch switched off. Besides the threshold term, the kit draws 3 nm of length mismatch per device, which is 0.3% of current at L = 1 um and 0.6% at 0.5 um, whatever the area. The pairs went to 896/2 in 8 um fingers, the output mirrors to 120/5 and the loads to 96/1. The same run gives 0.85 uA in all (pairs 0.81, mirrors 0.24, loads 0.43).
+- **Loop margin 50° with the larger loads.** The 96/1 loads put four times the gate capacitance on loopout, whose diode carried a sixth of the load current, and the pole fell to the crossover. The diode now carries half a load (48/1), the amplifier runs at 200 uA with 80/1 pairs and a 70 uA fixed source, and the loop keeps at least 67.3° (stability bench at fast, sha holding at 128 uA) with a common-mode conductance of 2.4 to 3.0 mS over the corners.
+- **Input settling against hold capacitance.** A larger hold capacitance lowers the held kT/C noise, but at each sample the hold capacitors, still at the previous sample, share their charge with the input node, which then settles through the I-V pair. With 4 pF of cmim a side the first held sample after a full-scale step (−60 to +60 uA) was 0.91 uA low at tt, where the first cut gave 0.10 uA. We kept 1.5 pF of cmim (4.4 pF held in all), where it is 0.41 uA at tt.
+- **Held gate lagging the input at slow.** At slow the held gates sit near 1.4 V, the NMOS switch is nearly off and the 16 um PMOS left the held gate about 7 ns behind the input, so the step above read 0.88 uA low. Switches of 16/0.45 and 32/0.4 bring it to 0.43 uA at slow and 0.52 uA at fast.
+- **Pair drains with 0.07 V of margin at fast.** The wider pairs run at a lower gate voltage, and the old common-mode replica (two 8/1 fingers) no longer matched their current density, so the tails rose and the pair drains fell. The replica is now four fingers of the pair, on 46 kOhm, and the cascodes are 224/1 with their own replica. Every device keeps at least 0.1 V of margin at slow and at 128 uA at fast.
+- **Front-end noise 0.189 uA rms.** The estimate of `make noise` (below) put the first cut at 0.189 uA at tt, 0.174 uA at slow and 0.191 uA at fast: the sha's held charge 0.139 uA, stage 1's sample of the sha's output 0.105 uA, stage 2 0.059 uA and the later stages 0.043 uA. The new sha gives 0.158, 0.150 and 0.156 uA (sha 0.120, stage 1 0.075 uA at tt). The held charge of the sha is now close to the limit that the step above sets, so the allocation of 0.125 uA is not reached, and the stages (the doubler's own mirrors and sinks) hold the rest.
 
 ## Bias
 
@@ -52,3 +61,18 @@ Each entry is a failure met while building the first cut of keipipe, with its ca
 - **Second operating-point pass at fast.** With the logic co-simulated, ngspice alternates the analog operating point with the logic's evaluation until the logic's outputs stop changing. In the second CI run the static and overrange decks at fast found the first analog solution, but the second pass, started from it, met a singular matrix at stage 6's doubler reference and stopped. Starting the transients with no operating point (uic) avoided it, but the converter then did not wake in time: static at fast read an INL of 103 LSB and overrange read code 128 at 160 uA. `.option noopalter` keeps the first solution. The logic's outputs drive only the recorded code nodes, so no analog node depends on the second pass.
 - **XSPICE lowers trtol for the whole circuit.** With the logic's bridges in the deck, ngspice set trtol to 1 and the static run slowed from about 30 to 120 s a period. `set xtrtol` keeps the configured value. The converter benches and the comparator bench also loosen reltol to 3e-4, trtol to 50, abstol to 0.1 nA and vntol to 10 uV, which halves their run time; the block benches keep reltol 1e-4 and trtol 20 for their tens-of-nA figures.
 - **Comparator decisions chatter near the threshold.** In the comparator bench, with the doubler's DAC and switches active, one sample decided 1 at 10 uA, then 0 at 11 and 12 uA, with its threshold near 12.5 uA. The trip point is now taken where the fewest decisions are misclassified, and the width of the chattering band is printed (chatter_ua). The cause in the comparator is not identified yet.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's noise is an estimate from .noise (`make noise`, which runs `signoff sim records/noise.toml noise` at tt, slow and fast on the schematic). The circuit is held at the DC levels of each clock phase: in one, the sha and stage 2 track while stages 1 and 3 hold, and in the other the reverse. A holding block keeps its gates at its input through a noiseless 1 uS path, so that the operating point exists, and its held charge adds nothing above 1 kHz.
+
+The charge on a held node can change only through its switches. The bench splits each held node at its switches, joins the parts with a 0 V source and integrates that source's current onto 1 F, so the integrated noise of that node (1 kHz to 20 GHz, every noise source of the kit's models, flicker included) is the rms charge that the sample keeps. The held current is that charge over the held capacitance (the switch current per volt at 1 MHz) times the gm of the pair behind it. The sha's held current is referred to the input at a gain of one, stage k's at 2^(k−1), and stages 4 to 6 take stage 3's figure at their own gains.
+
+| Corner | sha | stage 1 | stage 2 | stages 3 to 6 | total (uA rms) |
+|---|---|---|---|---|---|
+| tt | 0.120 | 0.075 | 0.057 | 0.040 | 0.158 |
+| slow | 0.116 | 0.069 | 0.052 | 0.039 | 0.150 |
+| fast | 0.120 | 0.075 | 0.055 | 0.038 | 0.156 |
+
+By hand at tt, the sha's switches leave kT/C on 4.45 pF a side, which the 2.29 mS V-I pair turns into 0.099 uA, and the I-V pair and the loads (about 0.6 mS) add γkT(gm + gm_load)/(gm C) on the 19.5 pF input node in tracking, 0.044 uA with γ = 0.7. Together that is 0.108 uA, 10% below the bench's 0.120 uA. The rest is the gate resistance and induced gate noise of the V-I pair, which the hand estimate leaves out.
+
