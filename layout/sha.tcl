@@ -4,28 +4,28 @@
 array set size {
     bias     {sg13_hv_nmos 7 2}
     tail     {sg13_hv_nmos 7 2}
-    pair     {sg13_hv_nmos 8 1}
+    pair     {sg13_hv_nmos 8 2}
     cas      {sg13_hv_nmos 8 1}
-    refdiode {sg13_hv_nmos 8 1}
+    refdiode {sg13_hv_nmos 16 2}
     casdiode {sg13_hv_nmos 8 1}
     sense    {sg13_hv_nmos 10 1}
-    swn      {sg13_hv_nmos 4 0.45}
-    dmn      {sg13_hv_nmos 2 0.45}
+    swn      {sg13_hv_nmos 8 0.45}
+    dmn      {sg13_hv_nmos 8 0.45}
     src      {sg13_hv_pmos 10 2}
     fix      {sg13_hv_pmos 10 2}
     casp     {sg13_hv_pmos 8 1}
-    lddiode  {sg13_hv_pmos 8 0.5}
-    mir      {sg13_hv_pmos 8 1}
+    lddiode  {sg13_hv_pmos 8 1}
+    mir      {sg13_hv_pmos 12 5}
     mirc     {sg13_hv_pmos 8 1}
-    load     {sg13_hv_pmos 8 0.5}
+    load     {sg13_hv_pmos 8 1}
     loadc    {sg13_hv_pmos 9 0.5}
     swp      {sg13_hv_pmos 8 0.4}
-    dmp      {sg13_hv_pmos 4 0.4}
+    dmp      {sg13_hv_pmos 8 0.4}
 }
 
 # Capacitor units: side of one cap_cmim unit (the generator draws on a 0.01 um grid) and units
 # per net or half
-set hold_unit 20.84
+set hold_unit 22.4
 set hold_units 2
 set match_unit 28.81
 set match_units 4
@@ -33,7 +33,7 @@ set ref_unit 25.79
 set ref_units 2
 
 # rppd lengths (w = 0.5)
-array set resistor {Rtail 81.7 Rcas 147 Rcasp 87.5}
+array set resistor {Rtail 89.5 Rcas 147 Rcasp 146}
 
 # GENERATOR GEOMETRY
 # Measured from the kit's MOS generator with a guard ring: finger pitch, the guard ring's
@@ -110,42 +110,62 @@ proc place {name generator parameters cx cy {flip 0} {mirror 0}} {
 # gate source}; {dummy family fingers} is a dummy tied to the guard ring, {gap width} adds space,
 # and {tie} joins the rings on either side and takes them to the row's ring net on a track.
 # Orientation up puts the gates' tracks above the row and the drains' and sources' below it.
-set rows {
-    pmir   up   {{dummy mir 2} {mirp mir 7 pcp mirp vdd} {outp mir 7 pop mirp vdd} {outn mir 7 pon mirn vdd}
-                 {mirn mir 7 pcn mirn vdd} {mirn mir 7 pcn mirn vdd} {outn mir 7 pon mirn vdd}
-                 {outp mir 7 pop mirp vdd} {mirp mir 7 pcp mirp vdd} {dummy mir 2}}
+# One row of a matched pair: units of the given fingers in the order given (p and n), with
+# dummies at both ends
+proc pair_row {family fingers dummy p n order} {
+    set row [list [list dummy $family $dummy]]
+    foreach side $order {
+        lassign [expr {$side eq "p" ? $p : $n}] tag drain gate source
+        lappend row [list $tag $family $fingers $drain $gate $source]
+    }
+    lappend row [list dummy $family $dummy]
+}
+
+set ivp {ivp ivdp inp tailiv}
+set ivn {ivn ivdn inn tailiv}
+set vip {vip vidp holdp tailvi}
+set vin {vin vidn holdn tailvi}
+set rows [list \
+    pmir1  up   {{dummy mir 1} {mirp mir 5 pcp mirp vdd} {outp mir 5 pop mirp vdd}
+                 {outn mir 5 pon mirn vdd} {mirn mir 5 pcn mirn vdd} {dummy mir 1}} \
+    pmir2  down {{dummy mir 1} {mirn mir 5 pcn mirn vdd} {outn mir 5 pon mirn vdd}
+                 {outp mir 5 pop mirp vdd} {mirp mir 5 pcp mirp vdd} {dummy mir 1}} \
     pmirc  down {{dummy mirc 2} {mircp mirc 14 mirp vcasp pcp} {outcp mirc 14 outp vcasp pop}
                  {outcn mirc 14 outn vcasp pon} {mircn mirc 14 mirn vcasp pcn} {mircn mirc 14 mirn vcasp pcn}
                  {outcn mirc 14 outn vcasp pon} {outcp mirc 14 outp vcasp pop} {mircp mirc 14 mirp vcasp pcp}
-                 {dummy mirc 2}}
-    pload  up   {{dummy load 2} {loadp load 3 loadcp loopin vdd} {loadn load 3 loadcn loopin vdd}
-                 {loadn load 3 loadcn loopin vdd} {loadp load 3 loadcp loopin vdd} {dummy load 2} {gap 2}
+                 {dummy mirc 2}} \
+    pload  up   {{dummy load 2} {loadp load 6 loadcp loopin vdd} {loadn load 6 loadcn loopin vdd}
+                 {loadn load 6 loadcn loopin vdd} {loadp load 6 loadcp loopin vdd} {dummy load 2} {gap 2}
                  {dummy loadc 2} {loadcp loadc 4 inp vcasp loadcp} {loadcn loadc 4 inn vcasp loadcn}
-                 {loadcn loadc 4 inn vcasp loadcn} {loadcp loadc 4 inp vcasp loadcp} {dummy loadc 2}}
+                 {loadcn loadc 4 inn vcasp loadcn} {loadcp loadc 4 inp vcasp loadcp} {dummy loadc 2}} \
     pmisc  up   {{casp casp 2 vcasp vcasp rcasp} {srccas src 1 vcasn vbp vdd} {bp src 1 vbp vbp vdd}
-                 {srcref src 1 vref vbp vdd} {fix fix 3 loopout vbp vdd} {lddiode lddiode 1 loopout loopout vdd}}
-    nmisc  down {{refdiode refdiode 2 vref vref rtail} {casdiode casdiode 1 vcasn vcasn rcas} {gap 2}
-                 {dummy sense 1} {sensep sense 1 vdd inp atail} {refp sense 1 loopout vref atail}
-                 {sensen sense 1 vdd inn atail} {refn sense 1 loopout vref atail} {refn sense 1 loopout vref atail}
-                 {sensen sense 1 vdd inn atail} {refp sense 1 loopout vref atail} {sensep sense 1 vdd inp atail}
-                 {dummy sense 1}}
-    ivc    up   {{dummy cas 2} {ivcp cas 7 inp vcasn ivdp} {ivcn cas 7 inn vcasn ivdn}
-                 {ivcn cas 7 inn vcasn ivdn} {ivcp cas 7 inp vcasn ivdp} {dummy cas 2}}
-    iv     down {{dummy pair 2} {ivp pair 14 ivdp inp tailiv} {ivn pair 14 ivdn inn tailiv}
-                 {ivn pair 14 ivdn inn tailiv} {ivp pair 14 ivdp inp tailiv} {dummy pair 2}}
-    tail   down {{bias bias 1 ibias ibias vss} {sinkp bias 1 vbp ibias vss} {atail tail 4 atail ibias vss}
-                 {dummy tail 2} {tailiv tail 14 tailiv ibias vss} {tailvi tail 14 tailvi ibias vss}
-                 {tailvi tail 14 tailvi ibias vss} {tailiv tail 14 tailiv ibias vss} {dummy tail 2}
-                 {atail tail 4 atail ibias vss} {sinkc bias 1 vcasp ibias vss}}
-    vic    up   {{dummy cas 2} {vicp cas 7 mirp vcasn vidp} {vicn cas 7 mirn vcasn vidn}
-                 {vicn cas 7 mirn vcasn vidn} {vicp cas 7 mirp vcasn vidp} {dummy cas 2}}
-    vi     down {{dummy pair 2} {vip pair 14 vidp holdp tailvi} {vin pair 14 vidn holdn tailvi}
-                 {vin pair 14 vidn holdn tailvi} {vip pair 14 vidp holdp tailvi} {dummy pair 2}}
-    switch down {{swpp swp 1 inp phb holdp} {dmpp dmp 1 holdp ph holdp} {gap 3}
-                 {swnp swn 1 inp ph holdp} {dmnp dmn 1 holdp phb holdp} {tie}
-                 {dmnn dmn 1 holdn phb holdn} {swnn swn 1 inn ph holdn} {gap 3}
-                 {dmpn dmp 1 holdn ph holdn} {swpn swp 1 inn phb holdn}}
-}
+                 {srcref src 1 vref vbp vdd} {fix fix 7 loopout vbp vdd} {lddiode lddiode 6 loopout loopout vdd}} \
+    nmisc  down {{refdiode refdiode 4 vref vref rtail} {casdiode casdiode 2 vcasn vcasn rcas} {gap 2}
+                 {dummy sense 2} {sensep sense 4 vdd inp atail} {refp sense 4 loopout vref atail}
+                 {sensen sense 4 vdd inn atail} {refn sense 4 loopout vref atail} {refn sense 4 loopout vref atail}
+                 {sensen sense 4 vdd inn atail} {refp sense 4 loopout vref atail} {sensep sense 4 vdd inp atail}
+                 {dummy sense 2}} \
+    ivc    up   {{dummy cas 2} {ivcp cas 14 inp vcasn ivdp} {ivcn cas 14 inn vcasn ivdn}
+                 {ivcn cas 14 inn vcasn ivdn} {ivcp cas 14 inp vcasn ivdp} {dummy cas 2}} \
+    iv1    down [pair_row pair 14 2 $ivp $ivn {p n n p}] \
+    iv2    up   [pair_row pair 14 2 $ivp $ivn {n p p n}] \
+    iv3    down [pair_row pair 14 2 $ivp $ivn {p n n p}] \
+    iv4    up   [pair_row pair 14 2 $ivp $ivn {n p p n}] \
+    nbias  down {{bias bias 1 ibias ibias vss} {sinkp bias 1 vbp ibias vss} {atail tail 10 atail ibias vss}
+                 {atail tail 10 atail ibias vss} {sinkc bias 1 vcasp ibias vss}} \
+    tail   up   {{dummy tail 2} {tailiv tail 14 tailiv ibias vss} {tailvi tail 14 tailvi ibias vss}
+                 {tailvi tail 14 tailvi ibias vss} {tailiv tail 14 tailiv ibias vss} {dummy tail 2}} \
+    vic    up   {{dummy cas 2} {vicp cas 14 mirp vcasn vidp} {vicn cas 14 mirn vcasn vidn}
+                 {vicn cas 14 mirn vcasn vidn} {vicp cas 14 mirp vcasn vidp} {dummy cas 2}} \
+    vi1    down [pair_row pair 14 2 $vip $vin {p n n p}] \
+    vi2    up   [pair_row pair 14 2 $vip $vin {n p p n}] \
+    vi3    down [pair_row pair 14 2 $vip $vin {p n n p}] \
+    vi4    up   [pair_row pair 14 2 $vip $vin {n p p n}] \
+    switch down {{swpp swp 4 inp phb holdp} {dmpp dmp 2 holdp ph holdp} {gap 3}
+                 {swnp swn 2 inp ph holdp} {dmnp dmn 1 holdp phb holdp} {tie}
+                 {dmnn dmn 1 holdn phb holdn} {swnn swn 2 inn ph holdn} {gap 3}
+                 {dmpn dmp 2 holdn ph holdn} {swpn swp 4 inn phb holdn}} \
+]
 
 # The switches right of centre are mirrored, so that the p and n transmission gates and their
 # dummies are mirror images.
@@ -156,55 +176,64 @@ set mirrored_rows {switch}
 # side, nearest first. Nets on facing tracks of two rows are joined by trunks below. The vss
 # tracks between the held gates and the inputs shield the held charge from the input's swing.
 set stack {
-    pmir   {mirp mirn}            {vdd pcp pop pon pcn}
+    pmir1  {mirp mirn}            {vdd pcp pop pon pcn}
+    pmir2  {mirp mirn}            {vdd pcp pop pon pcn}
     pmirc  {vcasp}                {pcp pop pon pcn mirp outp outn mirn}
     pload  {loopin vcasp}         {vdd loadcp loadcn inp inn}
     pmisc  {vbp vcasp loopout}    {vdd vbp vcasp rcasp vref vcasn loopout}
     nmisc  {inp inn vref vcasn}   {vdd loopout vref vcasn atail rtail rcas}
     ivc    {vcasn}                {ivdp ivdn inp inn}
-    iv     {inp inn}              {ivdp ivdn tailiv}
-    tail   {ibias}                {tailiv tailvi atail vbp vcasp ibias vss}
+    iv1    {inp inn}              {ivdp ivdn tailiv}
+    iv2    {inp inn}              {ivdp ivdn tailiv}
+    iv3    {inp inn}              {ivdp ivdn tailiv}
+    iv4    {inp inn}              {ivdp ivdn tailiv}
+    nbias  {ibias}                {atail vbp vcasp ibias vss}
+    tail   {ibias}                {tailiv tailvi vss}
     vic    {vcasn}                {vidp vidn mirp mirn}
-    vi     {holdp holdn vss}      {vidp vidn tailvi}
-    switch {ph phb vss}           {inp inn vss holdp holdn}
+    vi1    {holdp holdn}          {vidp vidn tailvi}
+    vi2    {holdp holdn}          {vidp vidn tailvi}
+    vi3    {holdp holdn}          {vidp vidn tailvi}
+    vi4    {holdp holdn}          {vidp vidn tailvi}
+    switch {ph phb vss}           {inp inn vss holdp holdn vss}
 }
 
 # TRUNKS
 # Metal4 verticals that join a net's tracks: {net lane ends...}. Lane -k lies k lanes left of the
 # rows and +k right of them. An end is row.gate or row.sd (that row's track of the net), or top
 # or bottom (the edge of the rows, for a port).
-set trunks {
-    {inp -1 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
-    {inp +2 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
-    {inn +1 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
-    {inn -2 pload.sd nmisc.gate ivc.sd iv.gate switch.sd}
-    {mirp -3 pmir.gate pmirc.sd vic.sd}
-    {mirn +3 pmir.gate pmirc.sd vic.sd}
-    {outp -4 pmirc.sd top}
-    {outn +4 pmirc.sd top}
-    {pcp -5 pmir.sd pmirc.sd}
-    {pcn +5 pmir.sd pmirc.sd}
-    {pop -6 pmir.sd pmirc.sd}
-    {pon +6 pmir.sd pmirc.sd}
-    {vcasp -7 pmirc.gate pload.gate pmisc.gate pmisc.sd tail.sd}
-    {vbp -8 pmisc.gate pmisc.sd tail.sd}
-    {loopin -9 pload.gate top}
-    {ibias -10 tail.gate tail.sd bottom}
-    {loopout +7 pmisc.gate pmisc.sd nmisc.sd top}
-    {vref +8 pmisc.sd nmisc.sd nmisc.gate}
-    {vcasn +9 pmisc.sd nmisc.sd nmisc.gate ivc.gate vic.gate}
-    {atail +10 nmisc.sd tail.sd}
-    {ivdp -5 ivc.sd iv.sd}
-    {ivdn +5 ivc.sd iv.sd}
-    {tailiv -6 iv.sd tail.sd}
-    {tailiv +6 iv.sd tail.sd}
-    {tailvi -7 tail.sd vi.sd}
-    {tailvi +7 tail.sd vi.sd}
-    {vidp -5 vic.sd vi.sd}
-    {vidn +5 vic.sd vi.sd}
-    {ph -5 switch.gate bottom}
-    {phb +5 switch.gate bottom}
-}
+set inputs {pload.sd nmisc.gate ivc.sd iv1.gate iv2.gate iv3.gate iv4.gate switch.sd}
+set trunks [list \
+    [list inp -1 {*}$inputs] \
+    [list inp +2 {*}$inputs] \
+    [list inn +1 {*}$inputs] \
+    [list inn -2 {*}$inputs] \
+    {mirp -3 pmir1.gate pmir2.gate pmirc.sd vic.sd} \
+    {mirn +3 pmir1.gate pmir2.gate pmirc.sd vic.sd} \
+    {outp -4 pmirc.sd top} \
+    {outn +4 pmirc.sd top} \
+    {pcp -5 pmir1.sd pmir2.sd pmirc.sd} \
+    {pcn +5 pmir1.sd pmir2.sd pmirc.sd} \
+    {pop -6 pmir1.sd pmir2.sd pmirc.sd} \
+    {pon +6 pmir1.sd pmir2.sd pmirc.sd} \
+    {vcasp -7 pmirc.gate pload.gate pmisc.gate pmisc.sd nbias.sd} \
+    {vbp -8 pmisc.gate pmisc.sd nbias.sd} \
+    {loopin -9 pload.gate top} \
+    {ibias -10 nbias.gate nbias.sd tail.gate bottom} \
+    {loopout +7 pmisc.gate pmisc.sd nmisc.sd top} \
+    {vref +8 pmisc.sd nmisc.sd nmisc.gate} \
+    {vcasn +9 pmisc.sd nmisc.sd nmisc.gate ivc.gate vic.gate} \
+    {atail +10 nmisc.sd nbias.sd} \
+    {ivdp -5 ivc.sd iv1.sd iv2.sd iv3.sd iv4.sd} \
+    {ivdn +5 ivc.sd iv1.sd iv2.sd iv3.sd iv4.sd} \
+    {tailiv -6 iv1.sd iv2.sd iv3.sd iv4.sd tail.sd} \
+    {tailiv +6 iv1.sd iv2.sd iv3.sd iv4.sd tail.sd} \
+    {tailvi -11 tail.sd vi1.sd vi2.sd vi3.sd vi4.sd} \
+    {tailvi +11 tail.sd vi1.sd vi2.sd vi3.sd vi4.sd} \
+    {vidp -5 vic.sd vi1.sd vi2.sd vi3.sd vi4.sd} \
+    {vidn +5 vic.sd vi1.sd vi2.sd vi3.sd vi4.sd} \
+    {ph -5 switch.gate bottom} \
+    {phb +5 switch.gate bottom} \
+]
 
 # GEOMETRY OF THE STACK
 proc family {key} {
@@ -520,12 +549,12 @@ foreach net {holdp holdn} {
     lappend hold_wire_x($net) $x
     hwire m3 $wire [expr {[tcl::mathfunc::min {*}$hold_wire_x($net)] - 0.2}] [expr {[tcl::mathfunc::max {*}$hold_wire_x($net)] + 0.2}]
     via 3 $x $wire
-    foreach end {vi.gate switch.sd} {
+    foreach end {vi1.gate vi2.gate vi3.gate vi4.gate switch.sd} {
         set y [track_of {*}[split $end .] $net]
         via 3 $x $y
         lappend track_x($end.$net) $x
     }
-    vwire m4 $x $wire [track_of vi gate $net] 0.4
+    vwire m4 $x $wire [track_of vi1 gate $net] 0.4
 }
 
 # matching capacitor: half 1 where row + column is even, half 2 elsewhere
@@ -638,7 +667,7 @@ set y [track_of nmisc sd rtail]
 resistor Rtail $resistor(Rtail) [expr {$vdd_x + 3.0}] $y 1 vss
 lappend track_x(nmisc.sd.rtail) [expr {$vdd_x + 3.0}]
 set y [track_of pmisc sd rcasp]
-resistor Rcasp $resistor(Rcasp) [expr {-$vdd_x - 6.0}] $y -1 vdd
+resistor Rcasp $resistor(Rcasp) [expr {-$vdd_x - 6.0}] $y 1 vdd
 lappend track_x(pmisc.sd.rcasp) [expr {-$vdd_x - 6.0}]
 
 # SUPPLY LANES AND TRACKS
@@ -658,8 +687,8 @@ foreach key [array names track_y] {
 # PORTS
 port_label vdd m4 [expr {-$vdd_x}] [expr {$layout_top - 0.5}]
 port_label vss m4 [expr {-$vss_x}] [expr {$layout_top - 0.5}]
-port_label inp m4 [lane_x -1] [track_of iv gate inp]
-port_label inn m4 [lane_x +1] [track_of iv gate inn]
+port_label inp m4 [lane_x -1] [track_of iv1 gate inp]
+port_label inn m4 [lane_x +1] [track_of iv1 gate inn]
 port_label outp m4 [lane_x -4] [expr {$stack_top - 0.3}]
 port_label outn m4 [lane_x +4] [expr {$stack_top - 0.3}]
 port_label loopin m4 [lane_x -9] [expr {$stack_top - 0.3}]
