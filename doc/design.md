@@ -62,25 +62,26 @@ which runs from 0 to 255. Code c covers inputs from −64 + 0.5c to −63.5 + 0.
 
 ## Layout of the sha
 
-The sha is drawn by layout/sha.tcl in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd), and `make all` writes build/gds/sha.gds. The cell is 230 by 323 um. Every transistor is split into units of whole fingers, each unit a generated device with its own guard ring, and a matched device always into equal units. The unit sizes sit in one table at the top of the script.
+The sha is drawn by layout/sha.tcl in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd), and `make all` writes build/gds/sha.gds. The cell is 221 by 441 um. Every transistor is split into units of whole fingers, each unit a generated device with its own guard ring, and a matched device always into equal units. The unit sizes sit in one table at the top of the script.
 
-The transistors lie in eleven rows, PMOS above NMOS, each centred on the cell's vertical axis:
+The transistors lie in nineteen rows, PMOS above NMOS, each centred on the cell's vertical axis:
 
-| Row | Devices | Arrangement |
+| Rows | Devices | Arrangement |
 |---|---|---|
-| pmir | output mirrors Mmirp, Moutp, Moutn, Mmirn | 7-finger units as mirp outp outn mirn mirn outn outp mirp |
-| pmirc | their cascodes | the same order in 14-finger units |
-| pload | CM loads and load cascodes | A B B A of 3- and 4-finger units |
+| pmir1, pmir2 | output mirrors Mmirp, Moutp, Moutn, Mmirn | 5-finger units, mirp outp outn mirn above mirn outn outp mirp |
+| pmirc | their cascodes | 14-finger units, mircp outcp outcn mircn mircn outcn outcp mircp |
+| pload | CM loads and load cascodes | A B B A of 6- and 4-finger units |
 | pmisc | Mcasp, Msrccas, Mbp, Msrcref, Mfix, Mlddiode | one unit each |
-| nmisc | Mrefdiode, Mcasdiode, CM amplifier | sense and reference devices as 1-finger units, sp rp sn rn rn sn rp sp |
-| ivc | I-V cascodes | A B B A of 7-finger units |
-| iv | I-V pair | A B B A of 14-finger units |
-| tail | Mbias, Msinkp, Msinkc, Matail, both tails | tails A B B A of 14-finger units, Matail in two units at the ends |
-| vic | V-I cascodes | A B B A of 7-finger units |
-| vi | V-I pair | A B B A of 14-finger units |
+| nmisc | Mrefdiode, Mcasdiode, CM amplifier | sense and reference devices as 4-finger units, sp rp sn rn rn sn rp sp |
+| ivc | I-V cascodes | A B B A of 14-finger units |
+| iv1 to iv4 | I-V pair | 14-finger units, A B B A and B A A B in turn |
+| nbias | Mbias, Msinkp, Matail, Msinkc | Matail in two units |
+| tail | both tails | A B B A of 14-finger units |
+| vic | V-I cascodes | A B B A of 14-finger units |
+| vi1 to vi4 | V-I pair | 14-finger units, A B B A and B A A B in turn |
 | switch | transmission gates and their dummies | mirror images about the axis, PMOS outside |
 
-Every matched row ends in 2-finger dummies (1-finger in nmisc) whose gates, drains and sources are tied to the guard ring. LVS drops them as shorted devices, so the schematic does not list them.
+Every matched row ends in dummies of one or two fingers whose gates, drains and sources are tied to the guard ring. LVS drops them as shorted devices, so the schematic does not list them.
 
 Gates leave each unit upward or downward on metal2 from the gate strap, drains and sources leave the other way, and both land on metal3 tracks beside the row. Each row has its own tracks, so that the stubs of two facing rows never meet, and metal4 trunks join a net's tracks across rows. Trunks run in lanes beside the rows, p nets on the left and n nets in the mirrored lane on the right. inp and inn have a lane on each side. vss and vdd run as wide metal4 lanes down both edges, and every row's outer guard rings reach them on metal1. vss tracks lie between the held gates' tracks and the input tracks.
 
@@ -97,4 +98,4 @@ The layout differs from the first schematic in two ways, both kept in cells/sha.
 
 Extraction is capacitance only and mismatch is drawn per instance, so no simulation sees where a unit lies. The script therefore prints the area-weighted centroid of both halves of every matched group into build/layout/centroids.txt, and `make test` fails when any pair of centroids lies more than 0.5 um apart (tests/test_centroids.py). In the present layout every pair coincides.
 
-On sha_line at tt the extracted sha gives a line error of 0.0054 uA, a gain error of +0.055% and an offset of −0.038 uA, against 0.0024 uA, +0.063% and −0.020 uA for the schematic in the same configuration (`signoff sim signoff/sha.toml sha_line --corner tt`, with and without `--schematic`). The extracted figures at every corner are in the README.
+The extracted figures at every corner are in the README.

@@ -32,8 +32,8 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **pSD.j with the bottom gate contact left out.** The generator's guard ring then lies too close to the gate on that side. Every unit has both gate contacts.
 - **rppd with vias failed M2.d.** The via pads on its contacts are below the metal2 area limit. The resistors are drawn without vias and joined on metal1.
 - **LVS found Rcasp's vdd end open.** The resistor reaches above the rows, and the supply lanes stopped at the rows. The lanes now cover the resistors.
-- **Held gates coupled to the input.** The first extraction gave 5.8 fF from holdn to inn and 2.7 fF from holdp to inp, because the V-I row's holdn track lay beside the switch row's inn track over the whole row. vss tracks now lie between the held gates' tracks and the input tracks, and the switches right of the axis are mirrored, which leaves 3.6 fF and 2.6 fF (0.2% of a 2 pF held gate). Each held gate also carries 10.7 to 11.2 fF to tailvi and to its V-I drain, nearly equal on both sides.
-- **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid. The hold and reference units are now 20.84 and 25.79 um, on that grid.
+- **Held gates coupled to the input.** The first extraction of the first-cut sha gave 5.8 fF from holdn to inn and 2.7 fF from holdp to inp, because the V-I row's holdn track lay beside the switch row's inn track over the whole row. vss tracks now lie between the held gates' tracks and the input tracks, and the switches right of the axis are mirrored, which left 3.6 fF and 2.6 fF. With the settled sizes the switches are four times wider and their own drain and source stripes carry most of it: 10.1 fF from holdn to inn and 8.7 fF from holdp to inp, about 0.2% of a held gate (`signoff extract signoff/sha.toml sha`). Each held gate also carries 57 to 60 fF to tailvi and to its V-I drain, within 3 fF of the other side.
+- **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid, so 20.845 um units came out as 20.85 um. The reference units are now 25.79 um, and the settled hold units (22.4 um) lie on that grid too.
 - **Run time of the extracted sha.** Magic extracts every finger as its own transistor (497 in all, against 46 MOS instances in the schematic). sha_line on the extracted sha took 1312 s of user time at fast (`/usr/bin/time -v signoff sim signoff/sha.toml sha_line --corner fast`). At tt the process list showed about 28 CPU minutes for the extracted run and about 13 for the schematic one (`--schematic`), run side by side.
 
 ## Bias
