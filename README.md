@@ -19,10 +19,10 @@ The S/H rows come from the drawn sha: the netlist that Magic extracts from its l
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale, extracted | at most 0.25 uA | 0.0097 uA | fast |
-| S/H gain error, extracted | within ±1% | +0.151% | fast |
-| S/H offset, extracted | within ±1 uA | −0.038 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process), extracted | at most 0.25 uA | 0.0071 uA | tt, 2.7 V |
+| S/H line error over full scale, extracted | at most 0.25 uA | 0.0140 uA | fast |
+| S/H gain error, extracted | within ±1% | −0.074% | slow |
+| S/H offset, extracted | within ±1 uA | −0.061 uA | tt |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | not yet run on the settled sha | tt |
 | Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9982 | slow |
 | Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9982 | slow |
 | Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9982 | tt, 2.7 V |
@@ -37,11 +37,11 @@ The S/H rows come from the drawn sha: the netlist that Magic extracts from its l
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
 | Power while converting | at most 37 mW | 32.75 mW | tt, 3.3 V |
 
-The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0054, 0.0072 and 0.0097 uA, the gain error +0.055, −0.027 and +0.151%, and the offset −0.038, −0.031 and −0.035 uA. The offset is that of corners without mismatch, so symmetry makes it small, and the 2.4 uA sigma of the schematic's mismatch run (doc/design_notes.md) stands beside it. The supply-end figures, 0.0071 uA at 2.7 V and 0.0044 uA at 3.6 V, come from the 2.7 V run of `signoff sim signoff/keipipe.toml sha_line --corner tt` (stopped after it) and from the same command with `--at vdd=3.6`, on the extracted sha with the other blocks' schematics. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` on the settled sha (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0104, 0.0105 and 0.0140 uA, the gain error −0.011, −0.074 and +0.035%, and the offset −0.061, −0.045 and −0.060 uA. The offset is that of corners without mismatch, so symmetry makes it small. No mismatch run of the extracted sha has been made; the settled schematic's DC mismatch run gives an offset sigma of 0.85 uA (doc/design_notes.md). On the first-cut sha, extracted, the supply-end runs in keipipe.toml gave 0.0071 uA at 2.7 V and 0.0044 uA at 3.6 V; they have not been run on the settled sha. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
 
 ![Layout of the sha](doc/sha_layout.png)
 
-The sha's layout (230 by 323 um) is drawn by layout/sha.tcl, and the picture is made from build/gds/sha.gds by layout/plot.py (`make layout-plot`). doc/design.md describes it.
+The sha's layout (221 by 441 um) is drawn by layout/sha.tcl, and the picture is made from build/gds/sha.gds by layout/plot.py (`make layout-plot`). doc/design.md describes it.
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
@@ -68,7 +68,7 @@ On a fresh machine two commands do all the set-up:
 
 The CI run named above took 2868 s of wall time on 8 cores (`.ci/run`, which prints it). Its longest single run is the dynamic bench at tt: `make sim`, which runs that bench alone, took 1716 s of user CPU time and 33 minutes of wall time (`/usr/bin/time -v make sim`, 2026-12-21, beside another job).
 
-signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners on the extracted sha: `/usr/bin/time -v signoff run signoff/sha.toml -j 2` took 3511 s of user CPU time and 39 minutes of wall time, beside other jobs. Magic extracts one transistor a finger (497 in the sha, against 46 MOS instances in its schematic), so sha_line takes about twice as long as on the schematic (1312 s of user time at fast), and the converter's benches, which now hold the extracted sha, will take longer than the times above. Their new times are not measured yet.
+signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners on the extracted sha: `/usr/bin/time -v signoff run signoff/sha.toml -j 2` on the settled sha took 5266 s of user CPU time and 58 minutes of wall time, beside other jobs. Magic extracts one transistor a finger (969 in the settled sha, against 46 MOS instances in its schematic), so its sha_line runs take longer than the schematic's, and the converter's benches, which now hold the extracted sha, will take longer than the times above. Their new times are not measured yet.
 
 ## Repository
 

@@ -98,4 +98,4 @@ The layout differs from the first schematic in two ways, both kept in cells/sha.
 
 Extraction is capacitance only and mismatch is drawn per instance, so no simulation sees where a unit lies. The script therefore prints the area-weighted centroid of both halves of every matched group into build/layout/centroids.txt, and `make test` fails when any pair of centroids lies more than 0.5 um apart (tests/test_centroids.py). In the present layout every pair coincides.
 
-The extracted figures at every corner are in the README.
+On sha_line at tt the extracted sha gives a line error of 0.0104 uA, a gain error of −0.011% and an offset of −0.061 uA, against 0.0076 uA, −0.020% and −0.041 uA for its schematic in the same configuration (`signoff run signoff/sha.toml`, and `signoff sim signoff/sha.toml sha_line --corner tt --schematic`). The extracted figures at every corner are in the README.
