@@ -14,8 +14,10 @@ XMsrccas vcasn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68
 * Replica of four I-V fingers at their current density, on 46 kOhm so that the tails sit near 0.46 V
 XMrefdiode vref vref rtail vss sg13_hv_nmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
 XRtail rtail vss vss rppd w=0.5u l=89.5u
-* 2 pF keeps the sense pair's gate coupling off vref
-XCref vref vss cap_cmim w=36.5u l=36.5u
+* 2 pF keeps the sense pair's gate coupling off vref. Drawn as two units, each half the capacitance
+* of one 36.5 um square with its perimeter.
+XCref1 vref vss cap_cmim w=25.79u l=25.79u
+XCref2 vref vss cap_cmim w=25.79u l=25.79u
 
 * NMOS CASCODE BIAS
 * Replica of two cascode fingers on 75 kOhm, for pair drains near 0.8 V
@@ -100,13 +102,21 @@ XMlddiode loopout loopout vdd vdd sg13_hv_pmos w=48u l=1u ng=6 ad=9.12p as=11.52
 * 96/1 carries up to 108 uA. The area and L = 1 um keep the pair's mismatch near 0.4 uA.
 XMloadp loadcp loopin vdd vdd sg13_hv_pmos w=96u l=1u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u
 XMloadn loadcn loopin vdd vdd sg13_hv_pmos w=96u l=1u ng=12 ad=18.24p as=20.64p pd=100.6u ps=117.2u
-* 72/0.5 cascodes keep the load current flat over the 0.2 V input swing
-XMloadcp inp vcasp loadcp vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u
-XMloadcn inn vcasp loadcn vdd sg13_hv_pmos w=72u l=0.5u ng=9 ad=14.88p as=14.88p pd=83.72u ps=83.72u
+* 72/0.5 cascodes keep the load current flat over the 0.2 V input swing. Eight fingers, so that
+* the layout splits each into two equal units.
+XMloadcp inp vcasp loadcp vdd sg13_hv_pmos w=72u l=0.5u ng=8 ad=13.68p as=16.38p pd=75.04u ps=93.64u
+XMloadcn inn vcasp loadcn vdd sg13_hv_pmos w=72u l=0.5u ng=8 ad=13.68p as=16.38p pd=75.04u ps=93.64u
 
 * MATCHING CAPACITOR
-* 10 pF in two halves, because one cmim is limited to 8 pF
-XCmatch1 inn vdd cap_cmim w=57.68u l=57.68u
-XCmatch2 inn vdd cap_cmim w=57.68u l=57.68u
+* 10 pF in two halves of four 28.81 um units, the largest the layout generator draws, with the
+* capacitance of the 57.68 um squares they replace. The halves are interleaved as a checkerboard.
+XCmatch1a inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1b inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1c inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch1d inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2a inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2b inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2c inn vdd cap_cmim w=28.81u l=28.81u
+XCmatch2d inn vdd cap_cmim w=28.81u l=28.81u
 
 .ends sha

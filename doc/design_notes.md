@@ -23,6 +23,19 @@ The second round of the sha traded its offset, its noise and its settling agains
 - **Pair drains with 0.07 V of margin at fast.** The wider pairs run at a lower gate voltage, and the old common-mode replica (two 8/1 fingers) no longer matched their current density, so the tails rose and the pair drains fell. The replica is now four fingers of the pair, on 46 kOhm, and the cascodes are 224/1 with their own replica. Every device keeps at least 0.1 V of margin at slow and at 128 uA at fast.
 - **Front-end noise 0.189 uA rms.** The estimate of `make noise` (below) put the first cut at 0.189 uA at tt, 0.174 uA at slow and 0.191 uA at fast: the sha's held charge 0.139 uA, stage 1's sample of the sha's output 0.105 uA, stage 2 0.059 uA and the later stages 0.043 uA. The new sha gives 0.158, 0.150 and 0.156 uA (sha 0.120, stage 1 0.075 uA at tt). The held charge of the sha is now close to the limit that the step above sets, so the allocation of 0.125 uA is not reached, and the stages (the doubler's own mirrors and sinks) hold the rest.
 
+### Layout
+
+Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come from `signoff run` with `--only drc,lvs` on trial layouts in a scratch configuration, capacitances from `signoff extract signoff/sha.toml sha`.
+
+- **Gate vias on the generator's gate strap failed V1.c and V1.c1.** With several fingers and no gate vias, the MOS generator joins the gates with a metal1 strap only 0.16 um tall, which cannot enclose a 0.19 um cut. Each gate via now sits on a 0.21 um metal1 pad that reaches down over its finger, clear of the drain and source stripes.
+- **A metal1 bar over the guard rings failed M1.e.** Merged with the ring, it made a wide line 0.21 um from the gate strap, where 0.22 um is needed. Neighbouring rings are now joined by short bridges at mid-height between the units, and the outer rings run to the supply lanes.
+- **pSD.j with the bottom gate contact left out.** The generator's guard ring then lies too close to the gate on that side. Every unit has both gate contacts.
+- **rppd with vias failed M2.d.** The via pads on its contacts are below the metal2 area limit. The resistors are drawn without vias and joined on metal1.
+- **LVS found Rcasp's vdd end open.** The resistor reaches above the rows, and the supply lanes stopped at the rows. The lanes now cover the resistors.
+- **Held gates coupled to the input.** The first extraction of the first-cut sha gave 5.8 fF from holdn to inn and 2.7 fF from holdp to inp, because the V-I row's holdn track lay beside the switch row's inn track over the whole row. vss tracks now lie between the held gates' tracks and the input tracks, and the switches right of the axis are mirrored, which left 3.6 fF and 2.6 fF. With the settled sizes the switches are four times wider and their own drain and source stripes carry most of it: 10.1 fF from holdn to inn and 8.7 fF from holdp to inp, about 0.2% of a held gate (`signoff extract signoff/sha.toml sha`). Each held gate also carries 57 to 60 fF to tailvi and to its V-I drain, within 3 fF of the other side.
+- **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid, so 20.845 um units came out as 20.85 um. The reference units are now 25.79 um, and the settled hold units (22.4 um) lie on that grid too.
+- **Run time of the extracted sha.** Magic extracts every finger as its own transistor (497 in the first cut and 969 in the settled sha, against 46 MOS instances in the schematic). On the first cut, sha_line on the extracted sha took 1312 s of user time at fast (`/usr/bin/time -v signoff sim signoff/sha.toml sha_line --corner fast`), and at tt the process list showed about 28 CPU minutes against about 13 for the schematic, run side by side. On the settled sha the whole `signoff run signoff/sha.toml -j 2` took 5266 s of user time.
+
 ## Bias
 
 - **A loop that could sit at zero current.** A separately biased cascode made a second stable state. A plain feed sink broke the loop but sat at 2 V against 0.4 V on the reference, and the block lines came out 5% high. The input diode is now lifted by a resistor, with a cascoded feed sink, and the lines are within 0.2%.
