@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all sim test noise clean layout-plot
 
-all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds
+all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds build/pex/sha.spice
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -18,6 +18,13 @@ build/gds/sha.gds: layout/sha.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sha.tcl </dev/null >build/layout/magic.log 2>&1
 	test -s build/layout/sha.gds && test -s build/layout/centroids.txt || { tail -20 build/layout/magic.log; exit 1; }
 	klayout -zz -r layout/extblock.py -rd source=build/layout/sha.gds -rd target=$@
+
+# Magic extracts every finger as a device of its own, which triples the sha's share of each
+# converter run. The simulated netlist merges the parallel fingers and keeps every capacitor.
+build/pex/sha.spice: build/gds/sha.gds layout/merge_fingers.py
+	@mkdir -p build/pex
+	signoff extract layout/extract.toml sha
+	python3 layout/merge_fingers.py build/extracted/sha.spice $@
 
 build/keipipe_correct.vvp: rtl/keipipe_correct.sv
 	@mkdir -p build

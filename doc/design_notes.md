@@ -35,6 +35,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Held gates coupled to the input.** The first extraction of the first-cut sha gave 5.8 fF from holdn to inn and 2.7 fF from holdp to inp, because the V-I row's holdn track lay beside the switch row's inn track over the whole row. vss tracks now lie between the held gates' tracks and the input tracks, and the switches right of the axis are mirrored, which left 3.6 fF and 2.6 fF. With the settled sizes the switches are four times wider and their own drain and source stripes carry most of it: 10.1 fF from holdn to inn and 8.7 fF from holdp to inp, about 0.2% of a held gate (`signoff extract signoff/sha.toml sha`). Each held gate also carries 57 to 60 fF to tailvi and to its V-I drain, within 3 fF of the other side.
 - **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid, so 20.845 um units came out as 20.85 um. The reference units are now 25.79 um, and the settled hold units (22.4 um) lie on that grid too.
 - **Run time of the extracted sha.** Magic extracts every finger as its own transistor (497 in the first cut and 969 in the settled sha, against 46 MOS instances in the schematic). On the first cut, sha_line on the extracted sha took 1312 s of user time at fast (`/usr/bin/time -v signoff sim signoff/sha.toml sha_line --corner fast`), and at tt the process list showed about 28 CPU minutes against about 13 for the schematic, run side by side. On the settled sha the whole `signoff run signoff/sha.toml -j 2` took 5266 s of user time.
+- **Finger devices slow every converter run.** The simulated netlist is now build/pex/sha.spice, which layout/merge_fingers.py writes from Magic's extraction (`signoff extract layout/extract.toml sha`) by merging each set of parallel fingers into one device with the fingers' summed width and junction areas, and keeping every wiring capacitor. signoff's pex and lvs checks take it as the project's extraction (52 MOS devices, 5765 fF of wiring). A 1.7 us transient of the sha, stage 1 and the clock generator with a full-scale step took 869 s of user time on Magic's netlist and 188 s on the merged one, and the held currents of the two agreed within 0.03 uA at every sample (tt). The merged devices draw one mismatch sample each, as the schematic's do.
 
 ## Bias
 
