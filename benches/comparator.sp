@@ -15,7 +15,7 @@ cphb phb 0 300f
 
 * BIAS
 xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 bc11 bc12 bc13 bc14 bc15
-+ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bias
++ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bdac bias
 
 * STAGE INPUT
 * The sha's outputs are replaced by 140 uA a side from 100 Mohm and 0.3 pF. The differential
@@ -41,7 +41,7 @@ cinp s0p 0 0.3p
 cinn s0n 0 0.3p
 
 * STAGE 1 AND ITS LOAD
-xstage1 vdd 0 s0p s0n s1p s1n ph phb bd1 bc1 bc2 thr1 thr2 hi lo stage
+xstage1 vdd 0 s0p s0n s1p s1n ph phb bd1 bdac bc1 bc2 thr1 thr2 hi lo stage sink_units=2
 cws1p s1p 0 15f
 cws1n s1n 0 15f
 xnext s1p s1n 0 next_input

@@ -23,7 +23,7 @@ ipd vbench inp pwl(
 * CLOCKS AND BIAS
 xclkgen vdd 0 vddd clk p1 p1b p2 p2b clkgen
 xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 bc11 bc12 bc13 bc14 bc15
-+ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bias
++ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bdac bias
 
 * SAMPLE-AND-HOLD INTO STAGE 1
 xsha vdd 0 inp inn shap shan p1 p1b bsha shaloop shaloop sha
@@ -31,10 +31,10 @@ vheldp shap s0p 0
 vheldn shan s0n 0
 cws0p s0p 0 15f
 cws0n s0n 0 15f
-xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 bc1 bc2 thr1 thr2 hi1 lo1 stage
+xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 bdac bc1 bc2 thr1 thr2 hi1 lo1 stage sink_units=2
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
+xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage
 cws2p s2p 0 15f
 cws2n s2n 0 15f
 xnext s2p s2n 0 next_input

@@ -11,7 +11,7 @@ iref vbench iref 20u
 rref vbench iref 100meg
 cref iref 0 1p
 xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 bc11 bc12 bc13 bc14 bc15
-+ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bias
++ thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bdac bias
 
 * PHASES
 * The clocks are held, one block at a time in hold (held = 1, 2 or 3) or all tracking (held = 0).
@@ -49,23 +49,23 @@ cws0n s0n 0 15f
 
 * LOOP 2, DOUBLER OF STAGE 1
 * Fed by the sha at 140 uA a side, so its sinks carry the least current.
-xdoubler1 vdd 0 s0p s0n s1p s1n c1p thr1 thr2 c2n ph2 phb2 hi1 lo1 bd1 out_2 in_2 doubler
+xdoubler1 vdd 0 s0p s0n s1p s1n c1p thr1 thr2 c2n ph2 phb2 hi1 lo1 bd1 bdac out_2 in_2 doubler sink_units=2
 xhi1 vdd 0 c1p thr1 phb2 hi1 hib1 bc1 ccmp
 xlo1 vdd 0 thr2 c2n phb2 lo1 lob1 bc2 ccmp
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n track trackb bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
+xstage2 vdd 0 s1p s1n s2p s2n track trackb bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage
 cws2p s2p 0 15f
 cws2n s2n 0 15f
 
 * LOOP 3, DOUBLER OF STAGE 3
 * Fed by stage 2 at 224 uA a side, so its sinks carry the most current.
-xdoubler3 vdd 0 s2p s2n s3p s3n c5p thr5 thr6 c6n ph3 phb3 hi3 lo3 bd3 out_3 in_3 doubler
+xdoubler3 vdd 0 s2p s2n s3p s3n c5p thr5 thr6 c6n ph3 phb3 hi3 lo3 bd3 bdac out_3 in_3 doubler
 xhi3 vdd 0 c5p thr5 phb3 hi3 hib3 bc5 ccmp
 xlo3 vdd 0 thr6 c6n phb3 lo3 lob3 bc6 ccmp
 cws3p s3p 0 15f
 cws3n s3n 0 15f
-xstage4 vdd 0 s3p s3n s4p s4n track trackb bd4 bc7 bc8 thr7 thr8 hi4 lo4 stage
+xstage4 vdd 0 s3p s3n s4p s4n track trackb bd4 bdac bc7 bc8 thr7 thr8 hi4 lo4 stage
 cws4p s4p 0 15f
 cws4n s4n 0 15f
 xnext s4p s4n 0 next_input

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref sha doubler1 doubler2 doubler3 doubler4 doubler5 doubler6 fanout ccmp1 ccmp2 ccmp3 ccmp4 ccmp5 ccmp6 ccmp7 ccmp8 ccmp9 ccmp10 ccmp11 ccmp12 ccmp13 ccmp14 ccmp15 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14
+.subckt bias vdd vss iref sha doubler1 doubler2 doubler3 doubler4 doubler5 doubler6 fanout ccmp1 ccmp2 ccmp3 ccmp4 ccmp5 ccmp6 ccmp7 ccmp8 ccmp9 ccmp10 ccmp11 ccmp12 ccmp13 ccmp14 ccmp15 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 dac
 
 * REFERENCE DIODE
 * 17.5 kOhm lifts the cascode gate so that the main device keeps 0.3 V across it
@@ -66,6 +66,14 @@ XMmccmp14 pmccmp14 vbp vdd vdd sg13_hv_pmos w=50u l=2u ng=5 ad=11p as=11p pd=62.
 XMcccmp14 ccmp14 vcp pmccmp14 vdd sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
 XMmccmp15 pmccmp15 vbp vdd vdd sg13_hv_pmos w=50u l=2u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
 XMcccmp15 ccmp15 vcp pmccmp15 vdd sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
+
+* DAC REFERENCE
+* One 32 uA line into a diode built as a DAC unit. Its gate line feeds the units of all six
+* stages, so that an error of this line is a gain error common to every stage.
+XMmdac pmdac vbp vdd vdd sg13_hv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+XMcdac dac vcp pmdac vdd sg13_hv_pmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
+XMdac_top dac dac dac_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+XMdac_bot dac_mid dac vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
 
 * THRESHOLD LINES
 * One unit each, 16/4 mains (64 um2, about 1% sigma) and 16/1 cascodes

@@ -1,8 +1,8 @@
-.subckt doubler vdd vss inp inn outp outn c1p c1n c2p c2n ph phb dhi dlo ibias loopout loopin
+.subckt doubler vdd vss inp inn outp outn c1p c1n c2p c2n ph phb dhi dlo ibias dacbias loopout loopin sink_units=8
 
 * BIAS
-* ibias diode, L 20 um like the DAC units. Every 20 um device is drawn as two
-* series halves within the model's 10 um limit, so the lower half works in triode.
+* ibias diode, L 20 um, drawn as two series halves within the model's 10 um limit so
+* that the lower half works in triode. The DAC units share the same construction.
 Xbias_top ibias ibias bias_mid vss sg13_hv_nmos w=12.8u l=10u ng=5 ad=2.816p as=2.816p pd=17.56u ps=17.56u
 Xbias_bot bias_mid ibias vss vss sg13_hv_nmos w=12.8u l=10u ng=5 ad=2.816p as=2.816p pd=17.56u ps=17.56u
 * 10 uA copies for the PMOS and output cascode bias
@@ -16,9 +16,13 @@ Xpdiode vpb vpb vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u p
 * triode, so the mirror devices keep about 0.4 V whatever their threshold
 Xcdrop vcp_mid vcp vdd vdd sg13_hv_pmos w=1u l=1.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Xcdiode vcp vcp vcp_mid vdd sg13_hv_pmos w=7.1u l=1u ng=1 ad=2.414p as=2.414p pd=14.88u ps=14.88u
-* tail bias diode at the density of a 96 uA tail unit
-Xtsource vt vpb vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-Xtdiode vt vt vss vss sg13_hv_nmos w=9.6u l=4u ng=1 ad=3.264p as=3.264p pd=19.88u ps=19.88u
+* tail bias diode at the density of a 96 uA tail unit. The tails' 8 pF of gate took 140 ns
+* to recover on 10 uA after the V-I pair's first track, so the diode runs at 40 uA.
+Xtsource vt vpb vdd vdd sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xtdiode vt vt vss vss sg13_hv_nmos w=38.4u l=4u ng=4 ad=7.296p as=10.18p pd=39.92u ps=59.72u
+* fixed sink bias, one 15 uA sink unit
+Xfsource vf vpb vdd vdd sg13_hv_pmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
+Xfdiode vf vf vss vss sg13_hv_nmos w=11u l=8u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
 * tail reference (42k) and cascode gate. The replica runs at three times the cascode
 * density, so the drains sit 40k x 10 uA plus one overdrive above the tail node.
 Xnsource vcn vpb vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -92,11 +96,11 @@ Xmcin_n an vcp mn vdd sg13_hv_pmos w=160u l=1u ng=8 ad=30.4p as=36.4p pd=163.04u
 Xmcout_n outn vcp on vdd sg13_hv_pmos w=160u l=1u ng=8 ad=30.4p as=36.4p pd=163.04u ps=203.64u
 
 * DAC
-* 32 uA units, 3.2 times the ibias diode, L 20 um for 0.05 uA matching
-Xdaca_top dac_a ibias daca_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
-Xdaca_bot daca_mid ibias vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
-Xdacb_top dac_b ibias dacb_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
-Xdacb_bot dacb_mid ibias vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+* 32 uA units on the DAC line that all six stages share, L 20 um for 0.05 uA matching
+Xdaca_top dac_a dacbias daca_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+Xdaca_bot daca_mid dacbias vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+Xdacb_top dac_b dacbias dacb_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+Xdacb_bot dacb_mid dacbias vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
 * steering switches, small since each carries one 32 uA unit
 Xsta_p steer_ap sel_ap dac_a vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xsta_n steer_an sel_an dac_a vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -131,17 +135,24 @@ Xatail amp_tail vpb vdd vdd sg13_hv_pmos w=140u l=1u ng=14 ad=26.6p as=29.6p pd=
 Xsense_s amp_dump vs amp_tail vdd sg13_hv_pmos w=60u l=0.4u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
 Xsense_r loopout vref amp_tail vdd sg13_hv_pmos w=60u l=0.4u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
 Xdump amp_dump amp_dump vss vss sg13_hv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* fixed sink takes 59 of the 70 uA, so the diode runs near 9 uA in stage 1
-Xfixed loopout vt vss vss sg13_hv_nmos w=28.3u l=2u ng=1 ad=9.622p as=9.622p pd=57.28u ps=57.28u
-Xdiode loopout loopout vss vss sg13_hv_nmos w=1.2u l=0.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* lag network, 3.6 kohm and 7.8 pF with its corner near 6 MHz, well below the crossover,
-* lowers the amplifier's gain above the corner; the loop keeps at least 62 degrees at every
-* corner (stability bench) with little capacitance on the inputs
-Xlag loopout lag_mid vss rppd w=0.5e-6 l=7e-6
-Xclag lag_mid vss cap_cmim w=72e-6 l=72e-6
-* input sinks, five diode units each, short for a fast gate node
-Xsink_p sink_p loopin vss vss sg13_hv_nmos w=6u l=0.5u ng=5 ad=1.32p as=1.32p pd=9.4u ps=9.4u
-Xsink_n sink_n loopin vss vss sg13_hv_nmos w=6u l=0.5u ng=5 ad=1.32p as=1.32p pd=9.4u ps=9.4u
+* fixed sink takes 67 of the 70 uA, so the diode runs near 3 uA
+Xfixed loopout vt vss vss sg13_hv_nmos w=33.3u l=2u ng=1 ad=11.32p as=11.32p pd=67.28u ps=67.28u
+Xdiode loopout loopout vss vss sg13_hv_nmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* lag network, 7.5 kOhm and 10.4 pF, so the gain above 2 MHz is a ninth of the DC gain
+Xlag loopout lag_mid vss rppd w=0.5e-6 l=14.6e-6
+Xclag lag_mid vss cap_cmim w=83.3e-6 l=83.3e-6
+
+* INPUT SINKS
+* Their mismatch adds straight to the signal, so most of the upstream excess goes to long
+* fixed sinks of 15 uA units and the loop drives only about 9 uA. sink_units is 2 behind the
+* sha (140 uA inputs) and 8 behind a stage (224 uA inputs), and must be even.
+Xfix_p sink_p vf vss vss sg13_hv_nmos w={sink_units*11u} l=8u ng={sink_units} ad={sink_units*2.09p}
++ as={7.48p+(sink_units/2-1)*4.18p} pd={sink_units*11.38u} ps={45.36u+(sink_units/2-1)*22.76u}
+Xfix_n sink_n vf vss vss sg13_hv_nmos w={sink_units*11u} l=8u ng={sink_units} ad={sink_units*2.09p}
++ as={7.48p+(sink_units/2-1)*4.18p} pd={sink_units*11.38u} ps={45.36u+(sink_units/2-1)*22.76u}
+* loop sinks, three diode units each, long and narrow for low gm and small gate area
+Xsink_p sink_p loopin vss vss sg13_hv_nmos w=4.5u l=3u ng=3 ad=1.08p as=1.08p pd=7.44u ps=7.44u
+Xsink_n sink_n loopin vss vss sg13_hv_nmos w=4.5u l=3u ng=3 ad=1.08p as=1.08p pd=7.44u ps=7.44u
 Xsinkc_p inp vcn sink_p vss sg13_hv_nmos w=19u l=1u ng=2 ad=3.61p as=6.46p pd=19.76u ps=39.36u
 Xsinkc_n inn vcn sink_n vss sg13_hv_nmos w=19u l=1u ng=2 ad=3.61p as=6.46p pd=19.76u ps=39.36u
 

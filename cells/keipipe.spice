@@ -1,6 +1,6 @@
 .subckt keipipe vdd vss vddd inp inn iref clk raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0
 * BIAS AND CLOCKS
-xbias vdd vss iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 bc11 bc12 bc13 bc14 bc15 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bias
+xbias vdd vss iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10 bc11 bc12 bc13 bc14 bc15 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bdac bias
 xclkgen vdd vss vddd clk p1 p1b p2 p2b clkgen
 
 * SAMPLE-AND-HOLD
@@ -8,12 +8,12 @@ xsha vdd vss inp inn s0p s0n p1 p1b bsha shaloop shaloop sha
 
 * STAGES
 * Odd stages track on p2 and even stages on p1. Each stage's comparators latch on its own phb.
-xstage1 vdd vss s0p s0n s1p s1n p2 p2b bd1 bc1 bc2 thr1 thr2 hi1 lo1 stage
-xstage2 vdd vss s1p s1n s2p s2n p1 p1b bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
-xstage3 vdd vss s2p s2n s3p s3n p2 p2b bd3 bc5 bc6 thr5 thr6 hi3 lo3 stage
-xstage4 vdd vss s3p s3n s4p s4n p1 p1b bd4 bc7 bc8 thr7 thr8 hi4 lo4 stage
-xstage5 vdd vss s4p s4n s5p s5n p2 p2b bd5 bc9 bc10 thr9 thr10 hi5 lo5 stage
-xstage6 vdd vss s5p s5n s6p s6n p1 p1b bd6 bc11 bc12 thr11 thr12 hi6 lo6 stage
+xstage1 vdd vss s0p s0n s1p s1n p2 p2b bd1 bdac bc1 bc2 thr1 thr2 hi1 lo1 stage sink_units=2
+xstage2 vdd vss s1p s1n s2p s2n p1 p1b bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage
+xstage3 vdd vss s2p s2n s3p s3n p2 p2b bd3 bdac bc5 bc6 thr5 thr6 hi3 lo3 stage
+xstage4 vdd vss s3p s3n s4p s4n p1 p1b bd4 bdac bc7 bc8 thr7 thr8 hi4 lo4 stage
+xstage5 vdd vss s4p s4n s5p s5n p2 p2b bd5 bdac bc9 bc10 thr9 thr10 hi5 lo5 stage
+xstage6 vdd vss s5p s5n s6p s6n p1 p1b bd6 bdac bc11 bc12 thr11 thr12 hi6 lo6 stage
 
 * FLASH
 xflash vdd vss s6p s6n p2b bfan bc13 bc14 bc15 thr13 thr14 f2 f1 f0 flash
@@ -63,6 +63,7 @@ cwbd3 bd3 vss 100f
 cwbd4 bd4 vss 100f
 cwbd5 bd5 vss 100f
 cwbd6 bd6 vss 100f
+cwbdac bdac vss 150f
 cwbfan bfan vss 100f
 cwbc1 bc1 vss 100f
 cwbc2 bc2 vss 100f

@@ -1,7 +1,7 @@
-.subckt stage vdd vss inp inn outp outn ph phb bdoubler bhi blo thrhi thrlo hi lo
+.subckt stage vdd vss inp inn outp outn ph phb bdoubler bdac bhi blo thrhi thrlo hi lo sink_units=8
 * MEMORY AND COPIES
 * The hi comparator's inn and the lo comparator's inp carry the 4 uA threshold sinks, so those nets take the threshold ports' names.
-xdoubler vdd vss inp inn outp outn c1p thrhi thrlo c2n ph phb hi lo bdoubler loop loop doubler
+xdoubler vdd vss inp inn outp outn c1p thrhi thrlo c2n ph phb hi lo bdoubler bdac loop loop doubler sink_units={sink_units}
 
 * COMPARATORS
 xhi vdd vss c1p thrhi phb hi hib bhi ccmp

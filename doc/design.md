@@ -10,6 +10,7 @@ The signal passes through a sample-and-hold (sha), six 1.5-bit stages and a 2-bi
 - The differential current of a pair is (p − n). Its common mode is the mean of the two.
 - Comparator inputs are sourced by the ccmp. The doubler's and fanout's copy devices and the threshold sinks of the bias cell are NMOS drains that pull current out of them.
 - Every bias line of a block (ibias) is 10 uA, sourced by the bias cell into an NMOS diode in the block. Threshold lines are NMOS sinks in the bias cell.
+- The DAC units of all six stages share one gate line (dac) from a diode in the bias cell, so that an error of that line is a gain error common to every stage. The units' sources and that diode's source return on their own vss strap once drawn, because 1 mV of ground difference moves a unit by 0.33 to 0.40% (fast to slow).
 - Clocks and decisions in the analog domain swing from vss to vdd.
 - Matched devices are drawn as separate instances, because copies made with m share one mismatch draw.
 - Every device has ad, as, pd and ps. Nets between blocks carry estimated wire loads in the hierarchy cells.
@@ -19,11 +20,11 @@ The signal passes through a sample-and-hold (sha), six 1.5-bit stages and a 2-bi
 | Cell | Ports | Behaviour |
 |---|---|---|
 | sha | vdd vss inp inn outp outn ph phb ibias loopout loopin | Tracks while ph is high and holds on its fall. The photodiode sources 0 to 160 uA into inp and the mid-scale current 64 uA into inn. Outputs source 140 uA ± half the held differential current per side. A 10 pF cap_cmim from inn to vdd matches the photodiode. |
-| doubler | vdd vss inp inn outp outn c1p c1n c2p c2n ph phb dhi dlo ibias loopout loopin | Inputs take 140 or 224 uA common mode. While ph is high the output is 2(inp − inn) and the DAC sits at mid scale. While ph is low it holds 2(inp − inn) − 64·d uA, with d from dhi and dlo below. Output common mode is 224 uA per side. c1 and c2 are quarter-size copies of the I-V diode currents. |
+| doubler | vdd vss inp inn outp outn c1p c1n c2p c2n ph phb dhi dlo ibias dacbias loopout loopin | Inputs take 140 or 224 uA common mode, of which fixed sinks take 30 uA (sink_units = 2) or 120 uA (sink_units = 8) and the common-mode loop about 9 uA. While ph is high the output is 2(inp − inn) and the DAC sits at mid scale. While ph is low it holds 2(inp − inn) − 64·d uA, with d from dhi and dlo below. Output common mode is 224 uA per side. c1 and c2 are quarter-size copies of the I-V diode currents. |
 | fanout | vdd vss inp inn c1p c1n c2p c2n c3p c3n ibias | Takes stage 6's output (224 uA common mode) and gives three quarter-size copies to the flash comparators. |
 | ccmp | vdd vss inp inn lat q qb ibias | q is high when more current is drawn from inp than from inn. Resets while lat is low, decides on its rise, and holds q until the next rise. |
 | clkgen | vdd vss vddd clk p1 p1b p2 p2b | p1 is high while clk is high and p2 while clk is low, with at least 2 ns of non-overlap. p1b and p2b are their complements. |
-| bias | vdd vss iref sha doubler1..doubler6 fanout ccmp1..ccmp15 thr1..thr14 | iref is 20 uA from outside. Each block line is 10 uA. thr1 to thr12 sink 4 uA and thr13, thr14 sink 8 uA. |
+| bias | vdd vss iref sha doubler1..doubler6 fanout ccmp1..ccmp15 thr1..thr14 dac | iref is 20 uA from outside. Each block line is 10 uA. thr1 to thr12 sink 4 uA and thr13, thr14 sink 8 uA. dac is the gate line of a diode built as a DAC unit at 32 uA. |
 | lshift | vdd vss vddd a y | y follows a, moved from the vdd domain to the vddd domain. |
 
 The loopout and loopin ports carry the common-mode loop from its error amplifier to the devices that it drives. The hierarchy cells join them. The stability bench breaks the loop there.
@@ -34,7 +35,7 @@ The doubler's decision d is +1 when dhi and dlo are both high, −1 when both ar
 
 | Cell | Ports | Contents |
 |---|---|---|
-| stage | vdd vss inp inn outp outn ph phb bdoubler bhi blo thrhi thrlo hi lo | A doubler and two ccmps, latched on phb. The hi comparator trips at +16 uA and the lo comparator at −16 uA of stage input. |
+| stage | vdd vss inp inn outp outn ph phb bdoubler bdac bhi blo thrhi thrlo hi lo | A doubler and two ccmps, latched on phb. The hi comparator trips at +16 uA and the lo comparator at −16 uA of stage input. Its parameter sink_units (default 8) passes to the doubler, and stage 1 takes 2. |
 | flash | vdd vss inp inn lat bfanout b1 b2 b3 thr1 thr3 f2 f1 f0 | A fanout and three ccmps, latched on lat, tripping at +32, 0 and −32 uA. |
 | keipipe | vdd vss vddd inp inn iref clk raw14 .. raw0 | The analog macro. |
 
