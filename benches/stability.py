@@ -8,13 +8,13 @@ from analysis.loop import phase_margin, tian_loop_gain  # noqa: E402
 from analysis.waves import print_figure, read_complex_wrdata  # noqa: E402
 
 LOOPS = {1: "sha", 2: "doubler, 140 uA inputs", 3: "doubler, 224 uA inputs"}
-PHOTOCURRENTS = ["0", "128u"]
+PHOTOCURRENTS = {1: ["0", "128u"], 2: ["0", "128u"], 3: ["64u"]}
 
 
 def main(folder):
     rows = []
     for loop, name in LOOPS.items():
-        for photo in PHOTOCURRENTS:
+        for photo in PHOTOCURRENTS[loop]:
             # Each loop is measured with every block tracking, and with its own block holding.
             for held, state in (("0", "track"), (str(loop), "hold")):
                 stem = folder / f"stability_{loop}_{photo}_{held}"

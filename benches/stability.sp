@@ -74,23 +74,42 @@ xnext s4p s4n 0 next_input
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-foreach photo 0 128u
-  alterparam photo = $photo
-  foreach held 0 1 2 3
-    alterparam held = $held
-    foreach k 1 2 3
-      if ( $held = 0 ) | ( $held = $k )
-        alterparam v{$k} = 1
-        reset
-        ac dec 20 10k 10g
-        wrdata stability_{$k}_{$photo}_{$held}_v.dat v(in_{$k}) v(out_{$k})
-        alterparam v{$k} = 0
-        alterparam i{$k} = 1
-        reset
-        ac dec 20 10k 10g
-        wrdata stability_{$k}_{$photo}_{$held}_i.dat i(vbreak{$k})
-        alterparam i{$k} = 0
-      end
+foreach k 1 2
+  foreach photo 0 128u
+    alterparam photo = $photo
+    foreach held 0 $k
+      alterparam held = $held
+      alterparam v{$k} = 1
+      reset
+      ac dec 20 10k 10g
+      wrdata stability_{$k}_{$photo}_{$held}_v.dat v(in_{$k}) v(out_{$k})
+      alterparam v{$k} = 0
+      alterparam i{$k} = 1
+      reset
+      ac dec 20 10k 10g
+      wrdata stability_{$k}_{$photo}_{$held}_i.dat i(vbreak{$k})
+      alterparam i{$k} = 0
+    end
+  end
+end
+* Stage 3's doubler takes stage 2's tracking output, four times the input, so it runs at
+* mid-scale. With 0 or 128 uA of photocurrent one of its inputs fell to 0.15 V and its
+* sinks left saturation.
+foreach k 3
+  foreach photo 64u
+    alterparam photo = $photo
+    foreach held 0 $k
+      alterparam held = $held
+      alterparam v{$k} = 1
+      reset
+      ac dec 20 10k 10g
+      wrdata stability_{$k}_{$photo}_{$held}_v.dat v(in_{$k}) v(out_{$k})
+      alterparam v{$k} = 0
+      alterparam i{$k} = 1
+      reset
+      ac dec 20 10k 10g
+      wrdata stability_{$k}_{$photo}_{$held}_i.dat i(vbreak{$k})
+      alterparam i{$k} = 0
     end
   end
 end
