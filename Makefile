@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test clean
+.PHONY: all sim test clean mismatch drift wake
 
 all: build/keipipe_correct.vvp $(VENV)/ready
 
@@ -25,6 +25,23 @@ test: all
 sim: all
 	signoff sim signoff/keipipe.toml dynamic --corner tt
 	$(PYTHON) benches/spectrum_plot.py $(DYNAMIC_RUN) build/plots/spectrum.png
+
+# RECORDED RUNS
+# Fixed-seed mismatch runs at typical and the dead-start run, outside CI. Their figures are
+# in doc/design_notes.md.
+mismatch: all
+	signoff sim signoff/keipipe.toml sha_line --samples 20 -j 3 --out build/mismatch/sha_line
+	signoff sim signoff/keipipe.toml residue --samples 20 -j 3 --out build/mismatch/residue
+	signoff sim signoff/keipipe.toml static --samples 5 -j 3 --out build/mismatch/static
+
+drift: all
+	signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --out build/drift/nominal
+	signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=-40 --out build/drift/cold
+	signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=85 --out build/drift/hot
+	$(PYTHON) benches/drift.py build/drift/nominal build/drift/cold build/drift/hot
+
+wake: all
+	signoff sim signoff/keipipe.toml wake --corner tt --at vdd=2.7 --out build/wake
 
 clean:
 	rm -rf build

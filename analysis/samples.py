@@ -56,3 +56,13 @@ def trip_point(inputs, decisions):
     upper = (inputs[best[-1] - 1] + inputs[best[-1]]) / 2
     band = inputs[decisions == 0].max() - inputs[decisions == 1].min()
     return float((lower + upper) / 2), float(max(band, 0.0))
+
+
+def errors_against_last(values, least=3):
+    """Each value but the last, less the last, for a record that settles towards its end."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < least:
+        raise MeasurementError(f"a settling record needs at least {least} values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a value is not finite")
+    return values[:-1] - values[-1]

@@ -3,7 +3,7 @@ import unittest
 import numpy as np
 
 from analysis.lines import line_figures, segment_gains
-from analysis.samples import held_samples, last_of_each_step, trip_point
+from analysis.samples import errors_against_last, held_samples, last_of_each_step, trip_point
 from analysis.waves import MeasurementError
 
 
@@ -92,6 +92,18 @@ class Figures(unittest.TestCase):
     def test_segment_without_points_fails(self):
         with self.assertRaises(MeasurementError):
             segment_gains([1.0, 2.0, 3.0, 4.0], [2.0, 4.0, 6.0, 8.0], [0, 0, 0, 1])
+
+
+class Settling(unittest.TestCase):
+    def test_errors_halve_towards_the_last_value(self):
+        values = -68.0 + np.array([8.0, -4.0, 2.0, -1.0, 0.0])
+        self.assertEqual(list(errors_against_last(values)), [8.0, -4.0, 2.0, -1.0])
+
+    def test_short_or_garbled_record_fails(self):
+        with self.assertRaises(MeasurementError):
+            errors_against_last([1.0, 2.0])
+        with self.assertRaises(MeasurementError):
+            errors_against_last([1.0, np.nan, 2.0])
 
 
 if __name__ == "__main__":
