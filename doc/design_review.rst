@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the specification and the plan.
 They worked concrete cases through it and reported faults they could show. A second reading of the
-plan later added the last case below. The table keeps each finding, what we changed, and the bench
+plan later added case 13, and a reading of the first cut's netlists against the kit's mismatch
+coefficients (hv NMOS 7 mV·um and 0.5%, hv PMOS 4.5 mV·um and 0.4%) added cases 14 to 16. The table keeps each finding, what we changed, and the bench
 or run that covers it. A bench named in signoff/pending does not yet meet its limit, and a part named
 there is not built yet.
 
@@ -106,3 +107,25 @@ there is not built yet.
        differ (codes 25 to 230). The static bench counts the decisions of stages 5 and 6 and the
        sides of the flash's middle threshold that it sees.
      - static (rows static_stage5_decisions, static_stage6_decisions, static_flash_middle_sides)
+   * - 14
+     - The doubler's common-mode sinks (6/0.5, 3 um²) carried 44 uA in stage 1 and 128 uA in
+       stages 2 to 6, and their mismatch adds straight to the signal. A 30-seed DC run of one pair
+       gave 2.28 and 4.02 uA sigma, about 3.2 uA at the input, and with the sha about 4 uA.
+     - serious
+     - Long fixed sinks on their own bias line take 30 or 121 uA (sink_units = 2 or 8), and the
+       loop drives small long sinks at about 9 uA.
+     - offset (rows offset_sigma and offset_sigma_aim, 20 samples in CI); stability
+   * - 15
+     - Each stage's DAC units mirrored that stage's own bias line, whose PMOS mirror in the bias
+       cell differs by about 0.7% sigma from line to line, so the DAC step at ±16 uA moved by
+       about 0.22 uA sigma.
+     - serious
+     - One DAC line from a diode in the bias cell feeds the units of all six stages, so its own
+       error is a gain error common to every stage.
+     - offset (rows dac_step_sigma and dac_step_lo_sigma, 20 samples in CI)
+   * - 16
+     - The offset rows run without mismatch, where symmetry leaves them reading the bench's
+       leakage through rmid and rpd (about −0.02 uA). They cannot fail.
+     - serious
+     - The README says so beside them, and the offset bench gates offset over mismatch.
+     - offset; README

@@ -34,6 +34,10 @@ Each entry is a failure met while building the first cut of keipipe, with its ca
 - **Flash threshold sigma 2.9 uA.** The comparators ran at 56 uA common mode. Bleed sinks take 128 uA of the 224 uA common mode so that they run at 24 uA, like a stage's, and sigma fell to 1.97 uA.
 - **Fanout cascodes and bleeds did not fit with the pair's sources at ground.** A source resistor lifts the pair by about 0.45 V.
 - **Common-mode loop margin 59.8° at slow.** Stage 1's doubler in hold with 140 uA inputs crossed over at 167 MHz (stability bench, slow, schematic, in the first CI run of the whole converter). The lag network went from 6 kOhm and 4.7 pF to 3.6 kOhm and 7.8 pF: its corner stays near 6 MHz and the gain above it falls by a further quarter. The crossover is now 125 MHz and the lowest margin at slow 70.3° (`signoff sim signoff/keipipe.toml stability --corner slow`, schematic). The 30 fF node capacitors added later for convergence (below) take it to 62.1° at slow in the CI run, the lowest of all loops and corners.
+- **Offset from the common-mode sinks.** The loop-driven 6/0.5 sinks (3 um² each) took the whole upstream excess, 39 uA a side in stage 1 and 129 uA in stages 2 to 6 (operating point of the stability setup at tt), and their mismatch adds straight to the signal. The review of the first cut put about 3.2 uA of input-referred offset sigma on them (doc/design_review.rst, row 14). Fixed sinks now take most of the excess: 11/8 units at 15 uA on a line of their own (vf), two in stage 1 (30 uA) and eight in stages 2 to 6 (121 uA), set by the cell parameter sink_units. The loop drives 4.5/3 sinks at 8.0 to 9.4 uA in every stage at tt, slow and fast (same setup). From the kit's coefficients and the devices' gm, the fixed and loop sinks of stage 1 add about 0.1 uA sigma each at its input, and those of stage 2 about 0.1 uA at the converter input.
+- **Common-mode loop with the small sinks.** The loop sinks' transconductance fell from 0.34 to 0.05 mS. With a 5.1 kOhm, 10.4 pF lag network the crossover of stage 1's loop in hold fell from 83 to 18 MHz at tt and the lowest doubler margin rose to 76.6° (stability, slow). The stage-1 gains did not depend on it: a copy of the first cut with a third of its loop gain above the lag corner, and a copy of this design with 1.35 times the loop gain, gave gains within 0.00003 of their own references (residue at tt and at fast). The steps at stage 1's transitions did. At slow without mismatch the DAC step error was −0.087 and −0.148 uA at +16 and −16 uA, against −0.039 and −0.024 uA for the first cut (offset deck on copies). A copy with the old sinks and everything else new gave −0.024 and −0.004 uA, while a bigger DAC line capacitance (+19 pF) and make-before-break steering changed nothing, so the loop did not settle a stage's input between samples of very different size. 1.35 times the loop gain gave −0.031 and −0.045 uA, and 1.8 times −0.038 and −0.036 uA. The lag resistor is now 7.5 kOhm, and the lowest doubler margin is 69.1° (stage 1 in hold, slow; `signoff sim signoff/keipipe.toml stability --corner tt,slow,fast`, schematic).
+- **Stage gain up 0.03 to 0.07% with the split sinks.** The stage-1 gains at fast went from 2.0004, 1.99904 and 2.00033 (d = −1, 0, +1; first cut on a copy) to 2.00185, 1.99978 and 2.00115, and a copy with the old sinks and everything else new gave the first cut's figures. The old sink node had 138 kOhm at fast and the new one 1.9 MOhm, so the sink branch behind its cascode rose from about 6 to 90 MOhm against about 2 kOhm into the I-V diode. The old sinks took about 0.03% of the signal, and the new ones take almost none. The outer segments were already about 0.1% above the middle one, and now lie above 2.
+- **DAC steps followed each stage's own bias line.** Each stage's DAC units mirrored its own 10 uA line, whose PMOS mirror in the bias cell differs by about 0.7% sigma from line to line (doc/design_review.rst, row 15). One 32 uA line in the bias cell now feeds a diode built as a DAC unit, and its gate line (dac) feeds the units of all six stages. In the offset bench the error of stage 1's unit against 32 uA still has a sigma near 0.23 uA, the shared line's own error, which stage 2's units share, so it drops out of the step.
 
 ## Clock generator and level shifter
 
@@ -46,7 +50,8 @@ Each entry is a failure met while building the first cut of keipipe, with its ca
 - **No operating point with the clocks made on chip.** The sha and a stage with the clock generator found no operating point through gmin and source stepping, and ngspice's default pseudo-transient (100 ns steps for 10 us) then hung for 20 minutes. The same circuit with its phases from DC sources converged. Starting from zero with ramped supplies and uic worked but took 2 us to wake, because the bias cell's PMOS gate line (about 6 pF) follows vdd up and its 4 uA feed pulls it back slowly. The bias feed was raised from 4 to 20 uA, so the block lines now wake in about 500 ns. The transient benches ask for a 3 us pseudo-transient in 1 ns steps (optran), which leaves the sha settled at 2.7 V. A 1 us one did not, and the sha's held current stayed at zero for four periods. The stability bench holds the phases at DC instead, one block in hold at a time with its upstream blocks tracking.
 - **Held gates with no DC path.** A held gate is tied only through its open switch, so an operating point with a block in hold is singular. A 1 Tohm shunt on every node (rshunt) gives it a path and moves a 2 pF hold capacitor by under 1 uV in a period.
 - **Co-simulation time reversal.** ngspice steps back after Icarus has advanced past a clock edge, and the Icarus interface reports a time reversal of a few picoseconds. The logic does not step back, so its outputs move up to that much early, which is far below a clock period.
-- **Stages recover slowly from a dead start.** A stage that holds in the operating point has its V-I gates at 0 V. Once its input is live, its residue error halves only about once a period (31, 2.3, 1.0, 0.46 uA at tt and 2.7 V), so some node of the doubler settles with a time constant near 140 ns. In steady conversion the errors are in the tens of nA, but the same node may explain why the static point one period after a full-scale step read one code low at tt. The transient benches therefore give the blocks eight periods to wake before their first measured point. The slow node is not identified yet.
+- **Stages recover slowly from a dead start.** A stage that holds in the operating point has its V-I gates at 0 V. Once its input was live, its residue error halved only about once a period (31, 2.3, 1.0, 0.46 uA at tt and 2.7 V), so some node of the doubler settled with a time constant near 140 ns, and the transient benches give the blocks their first periods to wake. The node was the tail bias line vt. A run of the wake deck with 40 nodes of stage 1 and the bias cell saved, on a copy of the first cut, fitted each node's approach from period to period: vt and the output mirror gates settled with 130 to 141 ns and stage 1's residue with 132 ns, while the ibias line had moved by under 0.1 mV from the second period on. At the first track the four V-I tail units leave deep triode as their common source rises from 0 to 0.4 V, which pumps gate charge into vt (about 7.6 pF on a 10 uA diode) and lifts it by 50 mV. The tail bias diode now runs at 40 uA. With that change alone the residue error in periods 2 to 5 after a dead start was 4.24, 0.021, −0.046 and −0.023 uA, against 4.19, 1.21, 0.54 and 0.25 uA before (wake deck on copies, tt, 2.7 V). With the split sinks the common-mode loop recovers more slowly from the 0.5 V dip that the same first track puts on the stage input, and the error in periods 2 to 8 is 1.86, 0.91, −0.18, −0.11, −0.055, −0.029 and −0.018 uA (`make wake`, tt, 2.7 V, schematic). The cascode gate line vcn still settles with about 400 ns after a dead start, behind about 80 kOhm and 6 pF, and moves the residue by under 20 nA after the eighth period.
+- **Stage 3's loop measured with an input at 0.15 V.** In the stability bench stage 3's doubler takes stage 2's tracking output, four times the input. At 0 and 128 uA of photocurrent one of its inputs sat at 0.15 V with its sink cascode at 20 mV (operating point at slow), so its margin of 65.8° at slow belonged to a state the converter never reaches. Its loop is now measured at 64 uA, where both inputs carry 224 uA.
 - **Operating point lost to stepping.** In the first CI run the sha_line deck at typical found no operating point: gmin and source stepping failed and left NaN in the comparators' latch sources, and the pseudo-transient that followed started from them and stopped at once. The transient benches now skip the stepping (`optran 0 0 0`) and go straight to the 3 us pseudo-transient.
 - **Newton failures at comparator decisions.** In the same run 19 of 40 mismatch runs of the comparator bench, and the static run at slow, stopped with the time step too small, each 3 to 5 ns after a latch edge, where a decision steers a doubler's DAC. ngspice named a doubler's V-I drain (hp) or the reference input (iref). The dynamic run at typical stopped the same way at stage 5. Fifteen of the failing comparator runs were replayed outside the project with one change each: looser reltol, trap integration, a 0.25 ns step limit, itl4 = 100, a stronger gmin or shunt left 4 to 15 of the 15 failing; a copy of the kit's models with induced gate noise off (swign = 0) left 12, ideal resistors in place of rppd 4 and ideal capacitors in place of cmim 3. A capacitor from every circuit node to ground (cshunt) left 3 at 1 fF and 1 at 10 fF; at 30 fF, with abstol 1e-10 A and vntol 10 uV in the converter benches, none failed, and all 40 comparator runs then gave a value. The sign-off settings carry cshunt = 30 fF, about the wiring each net will have once drawn, which is small beside the picofarads of the precision nodes but slows the logic somewhat. The node or model behind the failures is not identified. The replays show that they remain without the rppd and cmim models and without the noise node, and that capacitance on the circuit nodes removes them.
 - **Second operating-point pass at fast.** With the logic co-simulated, ngspice alternates the analog operating point with the logic's evaluation until the logic's outputs stop changing. In the second CI run the static and overrange decks at fast found the first analog solution, but the second pass, started from it, met a singular matrix at stage 6's doubler reference and stopped. Starting the transients with no operating point (uic) avoided it, but the converter then did not wake in time: static at fast read an INL of 103 LSB and overrange read code 128 at 160 uA. `.option noopalter` keeps the first solution. The logic's outputs drive only the recorded code nodes, so no analog node depends on the second pass.
