@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test clean mismatch drift wake
+.PHONY: all sim test noise mismatch drift wake clean
 
 all: build/keipipe_correct.vvp $(VENV)/ready
 
@@ -27,8 +27,11 @@ sim: all
 	$(PYTHON) benches/spectrum_plot.py $(DYNAMIC_RUN) build/plots/spectrum.png
 
 # RECORDED RUNS
-# Fixed-seed mismatch runs at typical and the dead-start run, outside CI. Their figures are
-# in doc/design_notes.md.
+# Outside CI, with their figures in doc/design_notes.md: the front end's noise estimate at
+# each corner, fixed-seed mismatch runs at typical and the dead-start run.
+noise: all
+	signoff sim records/noise.toml noise --corner tt,slow,fast -j 3
+
 mismatch: all
 	signoff sim signoff/keipipe.toml sha_line --samples 20 -j 3 --out build/mismatch/sha_line
 	signoff sim signoff/keipipe.toml residue --samples 20 -j 3 --out build/mismatch/residue
