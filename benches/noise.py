@@ -56,15 +56,16 @@ def deck(phase, header, netlist):
              "rref vbench iref 100meg",
              "xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 bc8 bc9 bc10"
              " bc11 bc12 bc13 bc14 bc15 thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12"
-             " thr13 thr14 bias",
+             " thr13 thr14 bdac bias",
              "ipd vbench inp dc 64u ac 1"]
     for block in ("sha", "stage1", "stage2", "stage3"):
         on, off = phase_levels(block, phase)
         lines += [f"vph_{block} ph_{block} 0 {on}", f"vphb_{block} phb_{block} 0 {off}"]
     lines += ["xsha vdd 0 inp inn s0p s0n ph_sha phb_sha bsha shaloop shaloop sha",
-              "xstage1 vdd 0 s0p s0n s1p s1n ph_stage1 phb_stage1 bd1 bc1 bc2 thr1 thr2 hi1 lo1 stage",
-              "xstage2 vdd 0 s1p s1n s2p s2n ph_stage2 phb_stage2 bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage",
-              "xstage3 vdd 0 s2p s2n s3p s3n ph_stage3 phb_stage3 bd3 bc5 bc6 thr5 thr6 hi3 lo3 stage",
+              "xstage1 vdd 0 s0p s0n s1p s1n ph_stage1 phb_stage1 bd1 bdac bc1 bc2 thr1 thr2 hi1 lo1 stage"
+              " sink_units=2",
+              "xstage2 vdd 0 s1p s1n s2p s2n ph_stage2 phb_stage2 bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage",
+              "xstage3 vdd 0 s2p s2n s3p s3n ph_stage3 phb_stage3 bd3 bdac bc5 bc6 thr5 thr6 hi3 lo3 stage",
               "xnext s3p s3n 0 next_input"]
     for block in PHASES[phase]["holding"]:
         instance, held_p, held_n = HELD[block][:3]
