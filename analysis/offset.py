@@ -1,3 +1,4 @@
+import pathlib
 import re
 
 import numpy as np
@@ -153,3 +154,17 @@ def drifts(reference, other):
     if not reference or set(reference) != set(other):
         raise MeasurementError("the two runs do not hold the same samples")
     return {sample: other[sample] - reference[sample] for sample in sorted(reference)}
+
+
+def sample_figures(run, bench, name):
+    """One figure of every mismatch sample in a run folder of signoff sim, by sample number."""
+    logs = sorted(pathlib.Path(run).glob(f"spec/{bench}/*sample_*/post.log"))
+    if not logs:
+        raise MeasurementError(f"{run}: no sample of the {bench} bench")
+    figures = {}
+    for log in logs:
+        number = re.search(r"sample_(\d+)$", log.parent.name)
+        if number is None:
+            raise MeasurementError(f"{log.parent}: no sample number")
+        figures[int(number.group(1))] = printed_figure(log.read_text(), name)
+    return figures

@@ -1,38 +1,25 @@
 import pathlib
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from analysis.offset import drifts, printed_figure  # noqa: E402
-from analysis.waves import MeasurementError, print_figure  # noqa: E402
+from analysis.offset import drifts, sample_figures  # noqa: E402
+from analysis.waves import print_figure  # noqa: E402
 
 FIGURE = "offset_ua"
 
 
-def sample_figures(run):
-    """The offset of each mismatch sample of one run of the offset bench."""
-    logs = sorted(pathlib.Path(run).glob("spec/offset/*sample_*/post.log"))
-    if not logs:
-        raise MeasurementError(f"{run}: no sample of the offset bench")
-    figures = {}
-    for log in logs:
-        number = int(re.search(r"sample_(\d+)$", log.parent.name).group(1))
-        figures[number] = printed_figure(log.read_text(), FIGURE)
-    return figures
-
-
 def main(nominal, cold, hot):
-    reference = sample_figures(nominal)
-    cold_drift = drifts(reference, sample_figures(cold))
-    hot_drift = drifts(reference, sample_figures(hot))
+    reference = sample_figures(nominal, "offset", FIGURE)
+    cold_drift = drifts(reference, sample_figures(cold, "offset", FIGURE))
+    hot_drift = drifts(reference, sample_figures(hot, "offset", FIGURE))
 
     print("| Sample | Offset at 27 °C (uA) | Drift to −40 °C (uA) | Drift to 85 °C (uA) |")
     print("|---|---|---|---|")
-    for sample, offset in reference.items():
-        print(f"| {sample} | {offset:+.3f} | {cold_drift[sample]:+.3f} | {hot_drift[sample]:+.3f} |")
+    for sample in sorted(reference):
+        print(f"| {sample} | {reference[sample]:+.3f} | {cold_drift[sample]:+.3f} | {hot_drift[sample]:+.3f} |")
     # Standard deviations over the samples, with one degree of freedom removed
     print_figure("drift_cold_sigma_ua", float(np.std(list(cold_drift.values()), ddof=1)))
     print_figure("drift_hot_sigma_ua", float(np.std(list(hot_drift.values()), ddof=1)))

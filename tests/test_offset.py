@@ -1,9 +1,11 @@
+import pathlib
+import tempfile
 import unittest
 
 import numpy as np
 
-from analysis.offset import (common_slope, dac_units_at_transition, drifts, printed_figure, step_at_transition,
-                             transition_pairs, two_stage_reading, zero_input_error)
+from analysis.offset import (common_slope, dac_units_at_transition, drifts, printed_figure, sample_figures,
+                             step_at_transition, transition_pairs, two_stage_reading, zero_input_error)
 from analysis.waves import MeasurementError
 
 
@@ -185,6 +187,20 @@ class Drift(unittest.TestCase):
 
     def test_drift_is_other_minus_reference(self):
         self.assertEqual(drifts({1: 1.0, 2: -0.5}, {2: -0.25, 1: 0.5}), {1: -0.5, 2: 0.25})
+
+    def test_figures_by_sample_number(self):
+        with tempfile.TemporaryDirectory() as run:
+            for number, value in ((2, -0.5), (10, 1.25)):
+                folder = pathlib.Path(run, "spec", "offset", f"tt_temp_85_sample_{number}")
+                folder.mkdir(parents=True)
+                (folder / "post.log").write_text(f"offset_ua = {value}\ndac_step_ua = 0.01\n")
+            self.assertEqual(sample_figures(run, "offset", "offset_ua"), {2: -0.5, 10: 1.25})
+
+    def test_run_without_samples_fails(self):
+        with tempfile.TemporaryDirectory() as run:
+            pathlib.Path(run, "spec", "offset", "tt").mkdir(parents=True)
+            with self.assertRaises(MeasurementError):
+                sample_figures(run, "offset", "offset_ua")
 
     def test_unmatched_samples_fail(self):
         with self.assertRaises(MeasurementError):
