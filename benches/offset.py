@@ -62,20 +62,19 @@ def main(folder):
     print_figure("stage_offset_ua", zero_input_error(inputs, reading, held))
 
     # STEPS AT STAGE 1'S TRANSITIONS
-    # At each transition stage 1 moves one DAC unit and stage 2 swings across its range,
-    # moving its own. Their difference is stage 1's DAC step error against the shared DAC
-    # line as the other stages see it, with the sign of the step it makes in the reading.
-    # The step of the reading itself, the converter's error there, also holds stage 2's gain
-    # error, and the unit alone holds the error of the shared line, which is common to every
-    # stage and so a gain error.
+    # The step that the reading makes where stage 1's decision changes is the converter's
+    # error there, with an ideal back end after stage 2. An error of the shared DAC line
+    # drops out of it, because stage 2's units share it. The unit that stage 1 moves is also
+    # printed against stage 2's units and against 32 uA. The first holds the two stages'
+    # output mirror ratios and stage 2's gain over a 54 uA swing, and the second the shared
+    # line's error, a gain error common to every stage.
     error = reading - held
     slope = common_slope(held, error, 3 * d1 + d2)
     for lower, suffix in ((0, ""), (-1, "_lo")):
+        print_figure(f"dac_step{suffix}_ua", step_at_transition(held, error, d1, lower, slope))
         stage1, stage2 = dac_units_at_transition(held, residue1, residue2, d1, d2, lower)
-        print_figure(f"dac_step{suffix}_ua", stage2 - stage1)
-        print_figure(f"reading_step{suffix}_ua", step_at_transition(held, error, d1, lower, slope))
+        print_figure(f"unit_step{suffix}_ua", stage2 - stage1)
         print_figure(f"dac_unit{suffix}_ua", stage1 - UNIT_UA)
-
 
 if __name__ == "__main__":
     main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))
