@@ -46,7 +46,7 @@ The second round of the sha traded its offset, its noise and its settling agains
 - **Offset from the common-mode sinks.** The loop-driven 6/0.5 sinks (3 um² each) took the whole upstream excess, 39 uA a side in stage 1 and 129 uA in stages 2 to 6 (operating point of the stability setup at tt), and their mismatch adds straight to the signal. The review of the first cut put about 3.2 uA of input-referred offset sigma on them (doc/design_review.rst, row 14). Fixed sinks now take most of the excess: 11/8 units at 15 uA on a line of their own (vf), two in stage 1 (30 uA) and eight in stages 2 to 6 (121 uA), set by the cell parameter sink_units. The loop drives 4.5/3 sinks at 8.0 to 9.4 uA in every stage at tt, slow and fast (same setup). From the kit's coefficients and the devices' gm, the fixed and loop sinks of stage 1 add about 0.1 uA sigma each at its input, and those of stage 2 about 0.1 uA at the converter input.
 - **Common-mode loop with the small sinks.** The loop sinks' transconductance fell from 0.34 to 0.05 mS. With a 5.1 kOhm, 10.4 pF lag network the crossover of stage 1's loop in hold fell from 83 to 18 MHz at tt and the lowest doubler margin rose to 76.6° (stability, slow). The stage-1 gains did not depend on it: a copy of the first cut with a third of its loop gain above the lag corner, and a copy of this design with 1.35 times the loop gain, gave gains within 0.00003 of their own references (residue at tt and at fast). The steps at stage 1's transitions did. At slow without mismatch the DAC step error was −0.087 and −0.148 uA at +16 and −16 uA, against −0.039 and −0.024 uA for the first cut (offset deck on copies). A copy with the old sinks and everything else new gave −0.024 and −0.004 uA, while a bigger DAC line capacitance (+19 pF) and make-before-break steering changed nothing, so the loop did not settle a stage's input between samples of very different size. 1.35 times the loop gain gave −0.031 and −0.045 uA, and 1.8 times −0.038 and −0.036 uA. The lag resistor is now 7.5 kOhm, and the lowest doubler margin is 69.1° (stage 1 in hold, slow; `signoff sim signoff/keipipe.toml stability --corner tt,slow,fast`, schematic).
 - **Stage gain up 0.03 to 0.07% with the split sinks.** The stage-1 gains at fast went from 2.0004, 1.99904 and 2.00033 (d = −1, 0, +1; first cut on a copy) to 2.00185, 1.99978 and 2.00115, and a copy with the old sinks and everything else new gave the first cut's figures. The old sink node had 138 kOhm at fast and the new one 1.9 MOhm, so the sink branch behind its cascode rose from about 6 to 90 MOhm against about 2 kOhm into the I-V diode. The old sinks took about 0.03% of the signal, and the new ones take almost none. The outer segments were already about 0.1% above the middle one, and now lie above 2.
-- **DAC steps followed each stage's own bias line.** Each stage's DAC units mirrored its own 10 uA line, whose PMOS mirror in the bias cell differs by about 0.7% sigma from line to line (doc/design_review.rst, row 15). One 32 uA line in the bias cell now feeds a diode built as a DAC unit, and its gate line (dac) feeds the units of all six stages. In the offset bench the error of stage 1's unit against 32 uA still has a sigma near 0.23 uA, the shared line's own error, which stage 2's units share, so it drops out of the step.
+- **DAC steps followed each stage's own bias line.** Each stage's DAC units mirrored its own 10 uA line, whose PMOS mirror in the bias cell differs by about 0.7% sigma from line to line (doc/design_review.rst, row 15). One 32 uA line in the bias cell now feeds a diode built as a DAC unit, and its gate line (dac) feeds the units of all six stages. In the offset bench (20 samples, below) the error of stage 1's unit against 32 uA still has a sigma of 0.22 and 0.21 uA, the shared line's own error, which stage 2's units share, so it drops out of the steps, whose sigma is 0.062 and 0.084 uA. Every new device keeps at least 0.19 V beyond its saturation voltage at slow (operating point of the stability setup at 64 uA), the least being the DAC line's PMOS mirror in the bias cell, as in the other block lines.
 
 ## Clock generator and level shifter
 
@@ -61,6 +61,7 @@ The second round of the sha traded its offset, its noise and its settling agains
 - **Co-simulation time reversal.** ngspice steps back after Icarus has advanced past a clock edge, and the Icarus interface reports a time reversal of a few picoseconds. The logic does not step back, so its outputs move up to that much early, which is far below a clock period.
 - **Stages recover slowly from a dead start.** A stage that holds in the operating point has its V-I gates at 0 V. Once its input was live, its residue error halved only about once a period (31, 2.3, 1.0, 0.46 uA at tt and 2.7 V), so some node of the doubler settled with a time constant near 140 ns, and the transient benches give the blocks their first periods to wake. The node was the tail bias line vt. A run of the wake deck with 40 nodes of stage 1 and the bias cell saved, on a copy of the first cut, fitted each node's approach from period to period: vt and the output mirror gates settled with 130 to 141 ns and stage 1's residue with 132 ns, while the ibias line had moved by under 0.1 mV from the second period on. At the first track the four V-I tail units leave deep triode as their common source rises from 0 to 0.4 V, which pumps gate charge into vt (about 7.6 pF on a 10 uA diode) and lifts it by 50 mV. The tail bias diode now runs at 40 uA. With that change alone the residue error in periods 2 to 5 after a dead start was 4.24, 0.021, −0.046 and −0.023 uA, against 4.19, 1.21, 0.54 and 0.25 uA before (wake deck on copies, tt, 2.7 V). With the split sinks the common-mode loop recovers more slowly from the 0.5 V dip that the same first track puts on the stage input, and the error in periods 2 to 8 is 1.86, 0.91, −0.18, −0.11, −0.055, −0.029 and −0.018 uA (`make wake`, tt, 2.7 V, schematic). The cascode gate line vcn still settles with about 400 ns after a dead start, behind about 80 kOhm and 6 pF, and moves the residue by under 20 nA after the eighth period.
 - **Stage 3's loop measured with an input at 0.15 V.** In the stability bench stage 3's doubler takes stage 2's tracking output, four times the input. At 0 and 128 uA of photocurrent one of its inputs sat at 0.15 V with its sink cascode at 20 mV (operating point at slow), so its margin of 65.8° at slow belonged to a state the converter never reaches. Its loop is now measured at 64 uA, where both inputs carry 224 uA.
+- **Offset rows that could not fail.** The locked offset rows run at the corners without mismatch, where symmetry leaves the bench's leakage through rmid and rpd (about −0.02 uA), so they pass whatever the matching. The offset bench takes the sha and stages 1 and 2 over 20 mismatch samples at tt and reads the input-referred offset at zero input, and at both of stage 1's transitions the step that stages 1 and 2 read, with an ideal back end after stage 2. Over the 20 samples of `signoff sim signoff/keipipe.toml offset --samples 20` after the sha was settled (schematic), the offset sigma is 1.23 uA (sha 0.89 uA, stages 0.88 uA, each referred to the input), and the step sigma is 0.062 uA at +16 uA and 0.084 uA at −16 uA, with means of −0.030 and −0.021 uA. The error of stage 1's moving unit against 32 uA has a sigma of 0.22 and 0.21 uA, which is the shared DAC line's own error and drops out of the steps. Stage 1's unit against stage 2's units has a sigma of 0.096 and 0.105 uA, because it also holds both stages' output mirror ratios and stage 2's gain over a 54 uA swing, so the step rows read the step of the reading instead. A sample takes about 4 minutes of CPU (234 s of user time for sample 5 at tt, `/usr/bin/time` on its deck), of which the 3 us pseudo-transient takes about 35 s, judged from nominal runs with 1 and 3 us.
 - **Operating point lost to stepping.** In the first CI run the sha_line deck at typical found no operating point: gmin and source stepping failed and left NaN in the comparators' latch sources, and the pseudo-transient that followed started from them and stopped at once. The transient benches now skip the stepping (`optran 0 0 0`) and go straight to the 3 us pseudo-transient.
 - **Newton failures at comparator decisions.** In the same run 19 of 40 mismatch runs of the comparator bench, and the static run at slow, stopped with the time step too small, each 3 to 5 ns after a latch edge, where a decision steers a doubler's DAC. ngspice named a doubler's V-I drain (hp) or the reference input (iref). The dynamic run at typical stopped the same way at stage 5. Fifteen of the failing comparator runs were replayed outside the project with one change each: looser reltol, trap integration, a 0.25 ns step limit, itl4 = 100, a stronger gmin or shunt left 4 to 15 of the 15 failing; a copy of the kit's models with induced gate noise off (swign = 0) left 12, ideal resistors in place of rppd 4 and ideal capacitors in place of cmim 3. A capacitor from every circuit node to ground (cshunt) left 3 at 1 fF and 1 at 10 fF; at 30 fF, with abstol 1e-10 A and vntol 10 uV in the converter benches, none failed, and all 40 comparator runs then gave a value. The sign-off settings carry cshunt = 30 fF, about the wiring each net will have once drawn, which is small beside the picofarads of the precision nodes but slows the logic somewhat. The node or model behind the failures is not identified. The replays show that they remain without the rppd and cmim models and without the noise node, and that capacitance on the circuit nodes removes them.
 - **Second operating-point pass at fast.** With the logic co-simulated, ngspice alternates the analog operating point with the logic's evaluation until the logic's outputs stop changing. In the second CI run the static and overrange decks at fast found the first analog solution, but the second pass, started from it, met a singular matrix at stage 6's doubler reference and stopped. Starting the transients with no operating point (uic) avoided it, but the converter then did not wake in time: static at fast read an INL of 103 LSB and overrange read code 128 at 160 uA. `.option noopalter` keeps the first solution. The logic's outputs drive only the recorded code nodes, so no analog node depends on the second pass.
