@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test noise clean layout-plot
+.PHONY: all sim test noise mismatch drift wake clean layout-plot
 
 all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds build/pex/sha.spice
 
@@ -43,13 +43,31 @@ sim: all
 	signoff sim signoff/keipipe.toml dynamic --corner tt
 	$(PYTHON) benches/spectrum_plot.py $(DYNAMIC_RUN) build/plots/spectrum.png
 
-# Recorded outside CI: the front end's noise estimate at each corner (doc/design_notes.md)
+# RECORDED RUNS
+# Outside CI, with their figures in doc/design_notes.md: the front end's noise estimate at
+# each corner, fixed-seed mismatch runs at typical and the dead-start run.
 noise: all
 	signoff sim records/noise.toml noise --corner tt,slow,fast -j 3
 
 # The committed picture of the layout, remade by hand after a layout change
 layout-plot: build/gds/sha.gds
 	klayout -zz -r layout/plot.py -rd source=build/gds/sha.gds -rd target=doc/sha_layout.png
+
+mismatch: all
+	-signoff sim signoff/keipipe.toml sha_line --samples 20 -j 3 --out build/mismatch/sha_line
+	-signoff sim signoff/keipipe.toml residue --samples 20 -j 3 --out build/mismatch/residue
+	-signoff sim signoff/keipipe.toml static --samples 5 -j 3 --out build/mismatch/static
+
+# A missed row stops signoff sim with an error, so the runs go on past it, and drift.py fails
+# if any sample gave no figure.
+drift: all
+	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --out build/drift/nominal
+	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=-40 --out build/drift/cold
+	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=85 --out build/drift/hot
+	$(PYTHON) benches/drift.py build/drift/nominal build/drift/cold build/drift/hot
+
+wake: all
+	signoff sim signoff/keipipe.toml wake --corner tt --at vdd=2.7 --out build/wake
 
 clean:
 	rm -rf build
