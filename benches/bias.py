@@ -1,0 +1,34 @@
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from analysis.lines import worst  # noqa: E402
+from analysis.pipeline import average  # noqa: E402
+from analysis.waves import print_figure, read_wrdata  # noqa: E402
+
+BLOCKS = ["sha"] + [f"doubler{k}" for k in range(1, 7)] + ["fanout"] + [f"ccmp{k}" for k in range(1, 16)]
+THRESHOLDS = {f"thr{k}": 4e-6 for k in range(1, 13)} | {"thr13": 8e-6, "thr14": 8e-6}
+LINE = 10e-6
+WINDOW = 100e-9
+
+
+def main(folder):
+    names = [f"i(v{name})" for name in BLOCKS + list(THRESHOLDS)]
+    time, columns = read_wrdata(folder / "bias.dat", ["v(vdd)"] + names)
+
+    # Currents are read over the last 100 ns, 2 us after the supply has ramped up.
+    def current(name):
+        return average(time, columns[f"i(v{name})"], time[-1] - WINDOW, time[-1])
+
+    lines = np.array([100 * (current(name) / LINE - 1) for name in BLOCKS])
+    thresholds = np.array([100 * (current(name) / nominal - 1) for name, nominal in THRESHOLDS.items()])
+    print_figure("line_error_pct", worst(lines))
+    print_figure("threshold_error_pct", worst(thresholds))
+
+
+if __name__ == "__main__":
+    main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))
