@@ -57,6 +57,24 @@ def non_overlap(time, p1, p1b, p2, p2b, supply):
     return min(min(gaps[(1, 2)]), min(gaps[(2, 1)]))
 
 
+def shortest_on(time, phase, complement, supply):
+    """Shortest stretch in which both devices of the pair's transmission gates conduct.
+
+    Stretches cut by the ends of the record are left out.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the record needs rising time points")
+    threshold = supply / 2
+    grid = np.arange(time[0], time[-1], GRID)
+    on = (np.interp(grid, time, phase) > threshold) & (np.interp(grid, time, complement) < threshold)
+    starts, stops = _runs(on)
+    whole = on[starts] & (starts > 0) & (stops < on.size)
+    if not whole.any():
+        raise MeasurementError("the record holds no whole stretch with the phase on")
+    return float(((stops - starts)[whole]).min() * GRID)
+
+
 def delays(time, source, output, source_supply, output_supply):
     """Delay from each edge of the source to the output's edge of the same sense, at half swing.
 

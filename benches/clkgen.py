@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from analysis.clocks import non_overlap  # noqa: E402
+from analysis.clocks import non_overlap, shortest_on  # noqa: E402
 from analysis.waves import print_figure, read_wrdata  # noqa: E402
 
 START = 100e-9
@@ -20,6 +20,8 @@ def main(folder):
     phases = [columns[name][keep] for name in names[1:]]
     supply = float(max(phase.max() for phase in phases))
     print_figure("non_overlap_ns", 1e9 * non_overlap(time, *phases, supply))
+    on = min(shortest_on(time, phases[0], phases[1], supply), shortest_on(time, phases[2], phases[3], supply))
+    print_figure("phase_on_ns", 1e9 * on)
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ option numdgt=8
 save v(clk) v(p1) v(p1b) v(p2) v(p2b)
 * The keepers are bistable, so the operating point comes from a short pseudo-transient.
 optran 0 0 0 1n 200n 0
-tran 0.1n 600n
+tran 1n 500n
 wrdata clkgen.dat v(clk) v(p1) v(p1b) v(p2) v(p2b)
 .endc
 .end

@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from analysis.clocks import delays, non_overlap
+from analysis.clocks import delays, non_overlap, shortest_on
 from analysis.waves import MeasurementError
 
 SUPPLY = 3.3
@@ -56,6 +56,31 @@ class NonOverlap(unittest.TestCase):
         keep = time < 60e-9
         with self.assertRaises(MeasurementError):
             non_overlap(time[keep], p1[keep], p1b[keep], p2[keep], p2b[keep], SUPPLY)
+
+
+class ShortestOn(unittest.TestCase):
+    def test_known_width(self):
+        time, p1, p1b, p2, p2b = phases(2e-9, 4e-9)
+        # p1 is high from 2 to 48 ns of each period and p2 from 50 to 98 ns
+        self.assertAlmostEqual(shortest_on(time, p1, p1b, SUPPLY), 46e-9, delta=5e-12)
+        self.assertAlmostEqual(shortest_on(time, p2, p2b, SUPPLY), 48e-9, delta=5e-12)
+
+    def test_late_complement_shortens_it(self):
+        time, p1, p1b, p2, p2b = phases(2e-9, 4e-9)
+        late = SUPPLY - np.interp(time - 1e-9, time, p1)
+        self.assertAlmostEqual(shortest_on(time, p1, late, SUPPLY), 45e-9, delta=5e-12)
+
+    def test_chopped_phase_in_either_pulse(self):
+        time, p1, p1b, p2, p2b = phases(2e-9, 4e-9)
+        # A 3 ns gap at 110 ns leaves 102 to 110 ns, one at 240 ns leaves 243 to 248 ns.
+        for start, shortest in ((110e-9, 8e-9), (240e-9, 5e-9)):
+            chopped = np.where((time > start) & (time < start + 3e-9), 0.0, p1)
+            self.assertAlmostEqual(shortest_on(time, chopped, SUPPLY - chopped, SUPPLY), shortest, delta=5e-12)
+
+    def test_phase_never_on_fails(self):
+        time, p1, p1b, p2, p2b = phases(2e-9, 4e-9)
+        with self.assertRaises(MeasurementError):
+            shortest_on(time, np.zeros_like(time), p1b, SUPPLY)
 
 
 class Delays(unittest.TestCase):
