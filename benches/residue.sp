@@ -3,6 +3,7 @@ keipipe residue: stage-1 residue gain in each segment
 .include benches/next_input.spice
 .include benches/photodiode.spice
 .include cells/stage.spice
+.include benches/stage_load.spice
 
 * PHOTOCURRENT STAIRCASE
 * 2 to 126 uA in 4 uA steps, so no point sits on a comparator threshold. The first step
@@ -36,7 +37,8 @@ voutp stage1p s1p 0
 voutn stage1n s1n 0
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
+* Stage 2 only loads stage 1, so it is its doubler with the comparators' input diodes.
+xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 thr3 thr4 stage_load
 cws2p s2p 0 15f
 cws2n s2n 0 15f
 xnext s2p s2n 0 next_input
@@ -49,8 +51,9 @@ option numdgt=8
 save v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it.
-optran 0 0 0 1n 3u 0
+* sources, settles it. In 10 ns steps it takes a quarter of the iterations of 1 ns steps and
+* reaches the same state (doc/design_notes.md).
+optran 0 0 0 10n 3u 0
 tran 1n 4080n
 wrdata residue.dat v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
 .endc

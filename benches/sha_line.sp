@@ -3,6 +3,7 @@ keipipe sha_line: held current of the sample-and-hold over full scale
 .include benches/next_input.spice
 .include benches/photodiode.spice
 .include cells/stage.spice
+.include benches/stage_load.spice
 
 * PHOTOCURRENT STAIRCASE
 * 0 to 128 uA in 4 uA steps, one a period, each moving 10 ns after the sample before it.
@@ -26,18 +27,18 @@ xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 b
 + thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bias
 
 * SAMPLE-AND-HOLD INTO STAGE 1
+* The sha's held current is read before stage 1 latches, so stage 1's comparators and stage 2
+* play no part in it. Stage 1 is its doubler with the comparators' input diodes, and its output
+* ends in a next stage's input diodes.
 xsha vdd 0 inp inn shap shan p1 p1b bsha shaloop shaloop sha
 vheldp shap s0p 0
 vheldn shan s0n 0
 cws0p s0p 0 15f
 cws0n s0n 0 15f
-xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 bc1 bc2 thr1 thr2 hi1 lo1 stage
+xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 thr1 thr2 stage_load
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
-cws2p s2p 0 15f
-cws2n s2n 0 15f
-xnext s2p s2n 0 next_input
+xnext s1p s1n 0 next_input
 
 .control
 set num_threads=1
@@ -47,8 +48,9 @@ option numdgt=8
 save v(clk) i(vheldp) i(vheldn) @ipd[current]
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it.
-optran 0 0 0 1n 3u 0
+* sources, settles it. In 10 ns steps it takes a quarter of the iterations of 1 ns steps and
+* reaches the same state (doc/design_notes.md).
+optran 0 0 0 10n 3u 0
 tran 1n 4180n
 wrdata sha_line.dat v(clk) i(vheldp) i(vheldn) @ipd[current]
 .endc

@@ -2,6 +2,7 @@ keipipe stability: common-mode loop gain of the sha and of a doubler at both loa
 .include benches/photodiode.spice
 .include benches/next_input.spice
 .include cells/stage.spice
+.include benches/stage_load.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
@@ -30,6 +31,12 @@ vtrackb trackb 0 0
 * The sha's loads carry the most current at no photocurrent and the least at 128 uA.
 ipd vbench inp {photo}
 
+* DECISIONS
+* The comparators play no part in the loops, so each doubler's copies feed the comparators' input
+* diodes, and its DAC takes the decision that both comparators reach at either end of the range.
+* A bistable latch held at DC also keeps Newton from finding the operating point directly.
+vdecision decision 0 {photo > 64u ? vdd : 0}
+
 * LOOP BREAKS
 * Loop k opens between its amplifier (out_k) and the devices it drives (in_k). A 0 V source
 * carries the voltage injection and a current source the current injection. Their AC
@@ -49,23 +56,27 @@ cws0n s0n 0 15f
 
 * LOOP 2, DOUBLER OF STAGE 1
 * Fed by the sha at 140 uA a side, so its sinks carry the least current.
-xdoubler1 vdd 0 s0p s0n s1p s1n c1p thr1 thr2 c2n ph2 phb2 hi1 lo1 bd1 out_2 in_2 doubler
-xhi1 vdd 0 c1p thr1 phb2 hi1 hib1 bc1 ccmp
-xlo1 vdd 0 thr2 c2n phb2 lo1 lob1 bc2 ccmp
+xdoubler1 vdd 0 s0p s0n s1p s1n c1p thr1 thr2 c2n ph2 phb2 decision decision bd1 out_2 in_2 doubler
+xhi1_p c1p c1p vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xhi1_n thr1 thr1 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xlo1_p thr2 thr2 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xlo1_n c2n c2n vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n track trackb bd2 bc3 bc4 thr3 thr4 hi2 lo2 stage
+xstage2 vdd 0 s1p s1n s2p s2n track trackb bd2 thr3 thr4 stage_load
 cws2p s2p 0 15f
 cws2n s2n 0 15f
 
 * LOOP 3, DOUBLER OF STAGE 3
 * Fed by stage 2 at 224 uA a side, so its sinks carry the most current.
-xdoubler3 vdd 0 s2p s2n s3p s3n c5p thr5 thr6 c6n ph3 phb3 hi3 lo3 bd3 out_3 in_3 doubler
-xhi3 vdd 0 c5p thr5 phb3 hi3 hib3 bc5 ccmp
-xlo3 vdd 0 thr6 c6n phb3 lo3 lob3 bc6 ccmp
+xdoubler3 vdd 0 s2p s2n s3p s3n c5p thr5 thr6 c6n ph3 phb3 decision decision bd3 out_3 in_3 doubler
+xhi3_p c5p c5p vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xhi3_n thr5 thr5 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xlo3_p thr6 thr6 vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xlo3_n c6n c6n vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 cws3p s3p 0 15f
 cws3n s3n 0 15f
-xstage4 vdd 0 s3p s3n s4p s4n track trackb bd4 bc7 bc8 thr7 thr8 hi4 lo4 stage
+xstage4 vdd 0 s3p s3n s4p s4n track trackb bd4 thr7 thr8 stage_load
 cws4p s4p 0 15f
 cws4n s4n 0 15f
 xnext s4p s4n 0 next_input
