@@ -11,7 +11,7 @@ from analysis.waves import (falling_edges, logic_levels, next_after, print_figur
                             read_wrdata, rising_edges, sample_at)
 
 THRESHOLD_UA = 16.0
-STEP_UA = 2.0
+STEP_UA = 0.5
 
 
 def main(folder):
