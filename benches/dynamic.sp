@@ -21,15 +21,15 @@ option numdgt=8
 save v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) v(vddd) i(vdd) i(vddd)
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it.
+* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it at
+* slow from the low-end start, so it keeps 1 ns steps here (doc/design_notes.md).
 optran 0 0 0 1n 3u 0
-* The bench reads codes or decisions, so Newton and time-step tolerances looser than the
-* block benches' serve it and halve the run time. With the 30 fF node capacitors of the
-* sign-off settings, abstol 0.1 nA and vntol 10 uV keep Newton from failing at a comparator's
-* decision (doc/design_notes.md). XSPICE keeps its own trtol.
-option reltol=3e-4 trtol=50 abstol=1e-10 vntol=1e-5
-set xtrtol=50
-tran 1n 7400n
+* The bench reads codes or decisions, which trapezoidal integration resolves in a third fewer
+* iterations than gear. Looser abstol and vntol let Newton accept a point in a regenerating latch
+* from which no step went on (doc/design_notes.md). A 5 ns step limit in place of the 1 ns output
+* step lets the step grow between clock edges.
+option method=trap
+tran 1n 7400n 0 5n
 wrdata dynamic.dat v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) v(vddd) i(vdd) i(vddd)
 .endc
 .end

@@ -10,6 +10,10 @@ vbench vbench 0 {vdd}
 vclock clocksource 0 pulse({vddd} 0 50n 0.5n 0.5n 49.5n 100n)
 rclock clocksource clk 100
 
+* LOGIC RESET
+* Released after the first clock edges, in the decks that co-simulate the logic
+.param reset_end=250n
+
 * REFERENCE CURRENT
 iref vbench iref 20u
 rref vbench iref 100meg

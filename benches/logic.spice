@@ -1,8 +1,8 @@
 * CORRECTION LOGIC
 * keipipe_correct runs in Icarus inside ngspice. Icarus starts every input at 0, so rst_n is held
-* low over the first edges. One threshold at vddd/2 keeps X out of the logic, and the bridge and
-* co-simulation delays are set because their defaults are 1 ns.
-vreset rst_n 0 pwl(0 0 250n 0 250.5n {vddd})
+* low over the first edges, until reset_end from the deck. One threshold at vddd/2 keeps X out of
+* the logic, and the bridge and co-simulation delays are set because their defaults are 1 ns.
+vreset rst_n 0 pwl(0 0 {reset_end} 0 {reset_end + 0.5e-9} {vddd})
 * The operating point takes the first analog solution and does not alternate with the logic:
 * the logic's outputs drive only the recorded code nodes, and a second pass, started from the
 * first solution, met a singular matrix and stopped at fast (doc/design_notes.md).

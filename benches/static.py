@@ -9,9 +9,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from analysis.codes import stage_digits, static_figures  # noqa: E402
 from analysis.converter import CODE_BITS, ConverterRecord  # noqa: E402
 from analysis.samples import last_of_each_step  # noqa: E402
+from analysis.settling import step_recovery  # noqa: E402
 from analysis.waves import MeasurementError, print_figure, read_wrdata  # noqa: E402
 
 POINTS = 16
+OVER_UA = 80.0
 
 
 def main(folder):
@@ -20,26 +22,34 @@ def main(folder):
                                 ["v(clk)", "@ipd[current]", "v(valid)"] + CODE_BITS + raw)
     record = ConverterRecord(time, columns)
 
-    # A point that lasts more than one period is judged on its last sample.
-    keep = last_of_each_step(record.inputs_ua, 0.1)
-    samples, inputs = record.samples[keep], record.inputs_ua[keep]
-    if samples.size != POINTS:
-        raise MeasurementError(f"found {samples.size} static points, not {POINTS}")
+    # The first level is the low-end start and the last ones are over range, so neither is a
+    # static point. A point that lasts more than one period is judged on its last sample.
+    over = record.inputs_ua > OVER_UA
+    if not over.any() or over[-1]:
+        raise MeasurementError("the record does not step over range and back")
+    first_over, last_over = np.nonzero(over)[0][[0, -1]]
+    points = np.nonzero(last_of_each_step(record.inputs_ua[:first_over], 0.1))[0][1:]
+    if points.size != POINTS:
+        raise MeasurementError(f"found {points.size} static points, not {POINTS}")
+    samples, inputs = record.samples[points], record.inputs_ua[points]
     codes = record.codes(samples)
 
-    # The point after the largest step holds two periods, so its first code shows the recovery.
-    steps = np.abs(np.diff(inputs))
-    after = int(np.argmax(steps)) + 1
-    first = np.nonzero(keep)[0][after - 1] + 1
-    if first == np.nonzero(keep)[0][after]:
-        raise MeasurementError("the point after the full-scale step lasts only one period")
-    recovery = abs(int(record.codes(record.samples[first:first + 1])[0]) - int(codes[after]))
+    # The full-scale step's first code is judged against the code of the same input eight periods on.
+    recovery = step_recovery(record.inputs_ua[points[0]:first_over],
+                             record.codes(record.samples[points[0]:first_over]))
+
+    # Over range, and every code after the return against the code of the same input before it
+    reference = int(codes[-1])
+    over_codes = record.codes(record.samples[over])
+    returned = record.codes(record.samples[last_over + 1:])
 
     figures = static_figures(inputs, codes)
     print_figure("inl_lsb", figures["inl_lsb"])
     print_figure("offset_lsb", figures["offset_lsb"])
     print_figure("gain_error_pct", figures["gain_error_pct"])
     print_figure("step_recovery_codes", recovery)
+    print_figure("overrange_code", over_codes.min())
+    print_figure("recovery_error_codes", np.abs(returned - reference).max())
 
     # Decisions seen by the back end, read from the raw bits
     stage5 = stage_digits(record.bits(samples, 5, "v(raw6)"), record.bits(samples, 5, "v(raw5)"))
