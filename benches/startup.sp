@@ -1,0 +1,62 @@
+keipipe startup: power-up from zero supply at mid-scale, then the clock stopped for 5 us
+.include benches/photodiode.spice
+.include benches/logic.spice
+.include cells/stage.spice
+.include cells/flash.spice
+.include cells/keipipe.spice
+
+* SUPPLIES
+* vdd and vddd ramp from 0 V between 100 ns and 1.1 us, each through 1 ohm onto 1 nF of
+* decoupling. The bench supply of the photodiode and the references is up from the start.
+vsupply supply 0 pwl(0 0 100n 0 1100n {vdd})
+rsupply supply vdd 1
+cdecouple vdd 0 1n
+vcore core 0 pwl(0 0 100n 0 1100n {vddd})
+rcore core vddd 1
+cdecouple_core vddd 0 1n
+vbench vbench 0 {vdd}
+
+* CLOCK
+* A core-supply AND gate passes the 10 MHz clock, so its swing follows vddd up. enable falls
+* while the clock is low after its fall at 2.85 us and returns 5 us later, before the rise at
+* 7.9 us, so the clock stops low without a runt pulse.
+vclockin clockin 0 pulse({vddd} 0 50n 0.5n 0.5n 49.5n 100n)
+venable enable 0 pwl(0 {vddd} 2860n {vddd} 2860.5n 0 7860n 0 7860.5n {vddd})
+xnand_p1 clockb clockin vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnand_p2 clockb enable vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnand_n1 clockb clockin nand_mid 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnand_n2 nand_mid enable 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbuffer_p clockdrive clockb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xbuffer_n clockdrive clockb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+rclock clockdrive clk 100
+
+* LOGIC RESET
+* Released once vddd is up
+.param reset_end=1100n
+
+* REFERENCE CURRENT
+iref vbench iref 20u
+rref vbench iref 100meg
+cref iref 0 1p
+
+* PHOTOCURRENT
+* Code centre 128 (64.25 uA) throughout
+ipd vbench inp 64.25u
+
+* CONVERTER
+xkeipipe vdd 0 vddd inp inn iref clk raw14 raw13 raw12 raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 keipipe
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+* Every node starts at 0 V with the supplies, so the operating point needs no pseudo-transient.
+* Integration as in the other converter benches. The 10 ns step limit lets the stopped clock pass
+* in large steps.
+option method=trap
+tran 1n 9200n 0 10n
+wrdata startup.dat v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
+.endc
+.end
