@@ -80,8 +80,8 @@ option numdgt=8
 save v(ph) @iinp[current] @iinn[current] v(hi) v(lo)
 * Stepping finds no operating point with a held gate floating, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it. In 10 ns steps it takes a quarter of the iterations of 1 ns steps and
-* reaches the same state (doc/design_notes.md).
+* sources, settles it. With its phases from the bench it has no clock generator or sha to wake,
+* and 10 ns steps, which take a quarter of the iterations of 1 ns steps, served 53 samples.
 optran 0 0 0 10n 3u 0
 * The bench reads decisions, which trapezoidal integration resolves in a third fewer iterations
 * than gear. Half the decisions start near balance, and a latch that regenerates slowly on its

@@ -49,11 +49,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
+* The block benches keep the first cut's tolerances. At ngspice's defaults their figures agree
+* within 0.0002 uA and 0.001%, but sha_line at 2.7 V stopped 6 ns after a fall of clk, where
+* ngspice named clk (doc/design_notes.md).
+option reltol=1e-4 trtol=20
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it. In 10 ns steps it takes a quarter of the iterations of 1 ns steps and
-* reaches the same state (doc/design_notes.md).
-optran 0 0 0 10n 3u 0
+* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it
+* (doc/design_notes.md), so it keeps 1 ns steps.
+optran 0 0 0 1n 3u 0
 tran 1n 4080n
 wrdata residue.dat v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
 .endc

@@ -53,9 +53,11 @@ set wr_vecnames
 option numdgt=8
 save v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 * Every node starts at 0 V with the supplies, so the operating point needs no pseudo-transient.
-* Integration as in the other converter benches. The 10 ns step limit lets the stopped clock pass
-* in large steps.
-option method=trap
+* Every latch resolves from balance as the supplies come up, and at ngspice's default tolerances
+* the run stopped in the ramp, so this bench keeps gear with the block benches' tolerances
+* (doc/design_notes.md). A 10 ns step limit lets the stopped clock pass in large steps.
+option reltol=1e-4 trtol=20
+set xtrtol=20
 tran 1n 9200n 0 10n
 wrdata startup.dat v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 .endc

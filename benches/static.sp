@@ -37,10 +37,10 @@ save v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) 
 * sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it at
 * slow from the low-end start, so it keeps 1 ns steps here (doc/design_notes.md).
 optran 0 0 0 1n 3u 0
-* The bench reads codes or decisions, which trapezoidal integration resolves in a third fewer
-* iterations than gear. Looser abstol and vntol let Newton accept a point in a regenerating latch
-* from which no step went on (doc/design_notes.md). A 5 ns step limit in place of the 1 ns output
-* step lets the step grow between clock edges.
+* The bench reads codes, which trapezoidal integration resolves in a third fewer iterations than
+* gear. Its comparators seldom decide near balance, so it keeps ngspice's default trtol, which
+* ran every corner, where trtol 3 costs 40% more (doc/design_notes.md). A 5 ns step limit in
+* place of the 1 ns output step lets the step grow between clock edges.
 option method=trap
 tran 1n 4600n 0 5n
 wrdata static.dat v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(raw6) v(raw5) v(raw4) v(raw3) v(raw2) v(raw1) v(raw0)

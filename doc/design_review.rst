@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the specification and the plan.
 They worked concrete cases through it and reported faults they could show. A second reading of the
-plan later added the last case below. The table keeps each finding, what we changed, and the bench
-or run that covers it. A bench named in signoff/pending does not yet meet its limit, and a part named
-there is not built yet.
+plan later added case 13, and a review of the first cut's benches case 14. The table keeps each
+finding, what we changed, and the bench or run that covers it. A bench named in signoff/pending does
+not yet meet its limit, and a part named there is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +44,8 @@ there is not built yet.
      - serious
      - sha Ie of 140 uA, so the loads keep about 44 uA at 128 uA. The input node stays in range up
        to 160 uA.
-     - sha_line to 128 uA; overrange (160 uA and back, rows overrange_full_scale and
-       overrange_recovery)
+     - sha_line to 128 uA; static (160 uA and back at the end of its run, rows
+       overrange_full_scale and overrange_recovery)
    * - 5
      - The V-I drains sat 1.4 V away from the I-V drains at fast, giving +0.7% gain per block and a
        2.2 LSB step at stage 1's transitions.
@@ -65,7 +65,7 @@ there is not built yet.
      - serious
      - The DAC sits at mid scale while its stage tracks, and every branch keeps 16 uA in every
        phase for inputs 25% over range. Stage Ie is 96 uA.
-     - static (full-scale step in the run, row static_step_recovery); overrange
+     - static (full-scale step in the run, row static_step_recovery; 160 uA and back)
    * - 8
      - The ±1 LSB endpoint budget did not close, and the static points sat on code edges, so
        quantization alone spanned a code.
@@ -106,3 +106,11 @@ there is not built yet.
        differ (codes 25 to 230). The static bench counts the decisions of stages 5 and 6 and the
        sides of the flash's middle threshold that it sees.
      - static (rows static_stage5_decisions, static_stage6_decisions, static_flash_middle_sides)
+   * - 14
+     - The step-recovery figure compared the first code after the full-scale step with the code
+       one period later, while a node with a time constant near 140 ns may still be settling, so
+       it read about half the real error.
+     - minor
+     - The static run holds code 248 for nine periods, and the first code after the step is
+       compared with the code of the same input eight periods later.
+     - static (row static_step_recovery)

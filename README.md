@@ -15,29 +15,36 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE of every block, kit models, estimated wire loads) in ngspice, with the correction logic co-simulated in Icarus. None comes from the model or from a layout, because neither exists yet. The run is named in each row: `signoff sim signoff/keipipe.toml BENCH --corner CORNER`, or `signoff run signoff/keipipe.toml` for the whole table.
+Every figure below comes from the schematic (hand-written SPICE of every block, kit models, estimated wire loads) in ngspice, with the correction logic co-simulated in Icarus. None comes from the model or from a layout, because neither exists yet. Each was read from `signoff sim signoff/keipipe.toml BENCH --corner CORNER` (mismatch rows with 40 samples at tt) at the commit that added this table, on copies of the decks that also print ngspice's rusage.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale | at most 0.25 uA | 0.0086 uA | fast |
-| S/H gain error | within ±1% | +0.159% | fast |
-| S/H offset | within ±1 uA | −0.020 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0035 uA | tt, 3.6 V |
-| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9982 | slow |
-| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9982 | slow |
-| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9982 | tt, 2.7 V |
-| Comparator offset sigma (+16 uA threshold) | at most 3 uA | 2.58 uA | tt, 40 mismatch samples |
-| Comparator offset sigma (−16 uA threshold) | at most 3 uA | 2.50 uA | tt, 40 mismatch samples |
+| S/H line error over full scale | at most 0.25 uA | @SHA_LINE@ | @SHA_LINE_WHERE@ |
+| S/H gain error | within ±1% | @SHA_GAIN@ | @SHA_GAIN_WHERE@ |
+| S/H offset (at corners without mismatch, so symmetry alone keeps it small) | within ±1 uA | @SHA_OFFSET@ | @SHA_OFFSET_WHERE@ |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | @SHA_ENDS@ | @SHA_ENDS_WHERE@ |
+| Stage-1 residue gain, each segment | 1.99 to 2.01 | @RES@ | @RES_WHERE@ |
+| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | @RES@ | @RES_WHERE@ |
+| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | @RES_ENDS@ | @RES_ENDS_WHERE@ |
+| Comparator offset sigma (+16 uA threshold), read in 0.5 uA steps | at most 3 uA | 2.66 uA | tt, 40 mismatch samples |
+| Comparator offset sigma (−16 uA threshold), read in 0.5 uA steps | at most 3 uA | 2.44 uA | tt, 40 mismatch samples |
 | Phase margin of every common-mode loop | at least 60° | 62.1° | slow, stage 1's doubler in hold |
-| INL, sixteen static points | at most 1 LSB | 0 LSB (every code exact) | tt, slow, fast |
+| INL, sixteen static points | at most 1 LSB | 1 LSB (code 230's centre read 229 one period after its step) | fast (0 at tt and slow) |
 | Untrimmed offset / gain error | ±4 LSB / ±2% | 0 LSB / 0% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
-| Code one period after a full-scale step | within 1 code | 0 | tt, slow, fast |
-| Code at 160 uA / error one period after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
+| Code one period after a full-scale step, against the code eight periods later | within 1 code | 0 | tt, slow, fast |
+| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 1 | fast (0 at tt and slow) |
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
-| Power while converting | at most 37 mW | 32.75 mW | tt, 3.3 V |
+| Power while converting | at most 37 mW | 32.76 mW | tt, 3.3 V |
+| Periods from power-up until the codes stay within one code | at most 10 | @SU@ | @SU_WHERE@ |
+| Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | @RS@ | @RS_WHERE@ |
+| Non-overlap of the phases | at least 2 ns | 4.03 ns | fast |
+| Shortest stretch with a phase's switches on | at least 40 ns | 42.6 ns | slow |
+| Level-shifter delay | at most 5 ns | 2.16 ns | slow |
+| Block bias lines against 10 uA | within ±1% | +0.32% | fast |
+| Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 
-All figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+The static run now starts at code 0's centre, and at fast the last static point read one code low one period after its step while the same input read right after the over-range return. The first cut read that point right at fast with gear integration and reltol 3e-4; the note on it is in doc/design_notes.md. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
@@ -62,7 +69,13 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-The CI run named above took 2868 s of wall time on 8 cores (`.ci/run`, which prints it). Its longest single run is the dynamic bench at tt: `make sim`, which runs that bench alone, took 1716 s of user CPU time and 33 minutes of wall time (`/usr/bin/time -v make sim`, 2026-12-21, beside another job).
+The first cut's CI run took 2868 s of wall time on 8 cores (`.ci/run`, which prints it), and its longest single run, the dynamic bench at tt, 1716 s of CPU. signoff starts the runs in the order of the rows, eight at a time. CPU time of one run of each bench, from ngspice's rusage (analysis time) in the runs behind the table above, on this 8-core machine while it carried two or three other simulations:
+
+| Bench | Runs in CI | CPU time a run | Circuit and record |
+|---|---|---|---|
+@CPU_ROWS@
+
+Together that is about @TOTAL@ s of CPU in keipipe.toml, about @WALL@ s of wall time on 8 cores before the fault runs, the drawn sha's configuration and `make test`. The dynamic run, the longest, stays above the 20 minutes aimed at (doc/design_notes.md).
 
 ## Repository
 
@@ -70,8 +83,8 @@ The CI run named above took 2868 s of wall time on 8 cores (`.ci/run`, which pri
 |---|---|
 | cells/ | One SPICE subcircuit per block. Leaves: sha, doubler, fanout, ccmp, clkgen, bias, lshift. Hierarchy: stage, flash, keipipe. |
 | rtl/keipipe_correct.sv | Correction logic |
-| benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures |
+| benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures, and the loads shared by the decks (stage_load, clock_load, bias_load) |
 | analysis/ | Measurement code: lines, code statistics, SINAD, loop gain, waveform reading |
-| tests/ | Tests of the measurement code, with their inputs in tests/cases |
+| tests/ | Tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
 | doc/ | Design notes, design review and block interfaces; spectrum.png is generated by benches/spectrum_plot.py from the `make sim` run |
