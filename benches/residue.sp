@@ -3,6 +3,7 @@ keipipe residue: stage-1 residue gain in each segment
 .include benches/next_input.spice
 .include benches/photodiode.spice
 .include cells/stage.spice
+.include benches/stage_load.spice
 
 * PHOTOCURRENT STAIRCASE
 * 2 to 126 uA in 4 uA steps, so no point sits on a comparator threshold. The first step
@@ -36,7 +37,8 @@ voutp stage1p s1p 0
 voutn stage1n s1n 0
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage
+* Stage 2 only loads stage 1, so it is its doubler with the comparators' input diodes.
+xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bdac thr3 thr4 stage_load
 cws2p s2p 0 15f
 cws2n s2n 0 15f
 xnext s2p s2n 0 next_input
@@ -47,9 +49,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
+* The block benches keep the first cut's tolerances. At ngspice's defaults their figures agree
+* within 0.0002 uA and 0.001%, but sha_line at 2.7 V stopped 6 ns after a fall of clk, where
+* ngspice named clk (doc/design_notes.md).
+option reltol=1e-4 trtol=20
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it.
+* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it
+* (doc/design_notes.md), so it keeps 1 ns steps.
 optran 0 0 0 1n 3u 0
 tran 1n 4080n
 wrdata residue.dat v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)

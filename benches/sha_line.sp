@@ -2,10 +2,9 @@ keipipe sha_line: held current of the sample-and-hold over full scale
 .include benches/fixture.spice
 .include benches/next_input.spice
 .include benches/photodiode.spice
-.include cells/stage.spice
+.include benches/stage_load.spice
 * Only listed cells are supplied, and a configuration that lists these drops the copies.
 .include cells/doubler.spice
-.include cells/ccmp.spice
 .include cells/bias.spice
 .include cells/clkgen.spice
 
@@ -31,18 +30,18 @@ xbias vdd 0 iref bsha bd1 bd2 bd3 bd4 bd5 bd6 bfan bc1 bc2 bc3 bc4 bc5 bc6 bc7 b
 + thr1 thr2 thr3 thr4 thr5 thr6 thr7 thr8 thr9 thr10 thr11 thr12 thr13 thr14 bdac bias
 
 * SAMPLE-AND-HOLD INTO STAGE 1
+* The sha's held current is read before stage 1 latches, so stage 1's comparators and stage 2
+* play no part in it. Stage 1 is its doubler with the comparators' input diodes, and its output
+* ends in a next stage's input diodes.
 xsha vdd 0 inp inn shap shan p1 p1b bsha shaloop shaloop sha
 vheldp shap s0p 0
 vheldn shan s0n 0
 cws0p s0p 0 15f
 cws0n s0n 0 15f
-xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 bdac bc1 bc2 thr1 thr2 hi1 lo1 stage sink_units=2
+xstage1 vdd 0 s0p s0n s1p s1n p2 p2b bd1 bdac thr1 thr2 stage_load sink_units=2
 cws1p s1p 0 15f
 cws1n s1n 0 15f
-xstage2 vdd 0 s1p s1n s2p s2n p1 p1b bd2 bdac bc3 bc4 thr3 thr4 hi2 lo2 stage
-cws2p s2p 0 15f
-cws2n s2n 0 15f
-xnext s2p s2n 0 next_input
+xnext s1p s1n 0 next_input
 
 .control
 set num_threads=1
@@ -50,9 +49,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) i(vheldp) i(vheldn) @ipd[current]
+* The block benches keep the first cut's tolerances. At ngspice's defaults their figures agree
+* within 0.0002 uA and 0.001%, but sha_line at 2.7 V stopped 6 ns after a fall of clk, where
+* ngspice named clk (doc/design_notes.md).
+option reltol=1e-4 trtol=20
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it.
+* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it
+* (doc/design_notes.md), so it keeps 1 ns steps.
 optran 0 0 0 1n 3u 0
 tran 1n 4180n
 wrdata sha_line.dat v(clk) i(vheldp) i(vheldn) @ipd[current]

@@ -34,6 +34,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) i(voutp) i(voutn)
+* The block benches keep the first cut's tolerances, with which their figures were recorded
+* (doc/design_notes.md).
+option reltol=1e-4 trtol=20
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
 * sources, settles it.

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the specification and the plan.
 They worked concrete cases through it and reported faults they could show. A second reading of the
-plan later added case 13, and a reading of the first cut's netlists against the kit's mismatch
-coefficients (hv NMOS 7 mV·um and 0.5%, hv PMOS 4.5 mV·um and 0.4%) added cases 14 to 16. The table keeps each finding, what we changed, and the bench
-or run that covers it. A bench named in signoff/pending does not yet meet its limit, and a part named
-there is not built yet.
+plan later added case 13, a reading of the first cut's netlists against the kit's mismatch
+coefficients (hv NMOS 7 mV·um and 0.5%, hv PMOS 4.5 mV·um and 0.4%) cases 14 to 16, and a
+review of the first cut's benches case 17. The table keeps each finding, what we changed, and
+the bench or run that covers it. A bench named in signoff/pending does not yet meet its limit,
+and a part named there is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +46,8 @@ there is not built yet.
      - serious
      - sha Ie of 140 uA, so the loads keep about 44 uA at 128 uA. The input node stays in range up
        to 160 uA.
-     - sha_line to 128 uA; overrange (160 uA and back, rows overrange_full_scale and
-       overrange_recovery)
+     - sha_line to 128 uA; static (160 uA and back at the end of its run, rows
+       overrange_full_scale and overrange_recovery)
    * - 5
      - The V-I drains sat 1.4 V away from the I-V drains at fast, giving +0.7% gain per block and a
        2.2 LSB step at stage 1's transitions.
@@ -66,7 +67,7 @@ there is not built yet.
      - serious
      - The DAC sits at mid scale while its stage tracks, and every branch keeps 16 uA in every
        phase for inputs 25% over range. Stage Ie is 96 uA.
-     - static (full-scale step in the run, row static_step_recovery); overrange
+     - static (full-scale step in the run, row static_step_recovery; 160 uA and back)
    * - 8
      - The ±1 LSB endpoint budget did not close, and the static points sat on code edges, so
        quantization alone spanned a code.
@@ -129,3 +130,11 @@ there is not built yet.
      - serious
      - The README says so beside them, and the offset bench gates offset over mismatch.
      - offset; README
+   * - 17
+     - The step-recovery figure compared the first code after the full-scale step with the code
+       one period later, while a node with a time constant near 140 ns may still be settling, so
+       it read about half the real error.
+     - minor
+     - The static run holds code 248 for nine periods, and the first code after the step is
+       compared with the code of the same input eight periods later.
+     - static (row static_step_recovery)

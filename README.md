@@ -29,13 +29,20 @@ The S/H rows come from the drawn sha: the netlist that Magic extracts from its l
 | Comparator offset sigma (+16 uA threshold) | at most 3 uA | 2.58 uA | tt, 40 mismatch samples |
 | Comparator offset sigma (−16 uA threshold) | at most 3 uA | 2.50 uA | tt, 40 mismatch samples |
 | Phase margin of every common-mode loop | at least 60° | 62.1° | slow, stage 1's doubler in hold |
-| INL, sixteen static points | at most 1 LSB | 0 LSB (every code exact) | tt, slow, fast |
+| INL, sixteen static points | at most 1 LSB | 1 LSB (code 230's centre read 229 one period after its step) | fast (0 at tt and slow) |
 | Untrimmed offset / gain error | ±4 LSB / ±2% | 0 LSB / 0% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
-| Code one period after a full-scale step | within 1 code | 0 | tt, slow, fast |
-| Code at 160 uA / error one period after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
+| Code one period after a full-scale step, against the code eight periods later | within 1 code | 0 | tt, slow, fast |
+| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 1 | fast (0 at tt and slow) |
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
-| Power while converting | at most 37 mW | 32.75 mW | tt, 3.3 V |
+| Power while converting | at most 37 mW | 32.76 mW | tt, 3.3 V |
+| Periods from power-up until the codes stay within one code | at most 10 | @SU@ | @SU_WHERE@ |
+| Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | @RS@ | @RS_WHERE@ |
+| Non-overlap of the phases | at least 2 ns | 4.03 ns | fast |
+| Shortest stretch with a phase's switches on | at least 40 ns | 42.6 ns | slow |
+| Level-shifter delay | at most 5 ns | 2.16 ns | slow |
+| Block bias lines against 10 uA | within ±1% | +0.32% | fast |
+| Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 
 The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` on the settled sha (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0104, 0.0105 and 0.0140 uA, the gain error −0.011, −0.074 and +0.035%, and the offset −0.061, −0.045 and −0.060 uA. The offset is that of corners without mismatch, so symmetry makes it small. No mismatch run of the extracted sha has been made; the settled schematic's DC mismatch run gives an offset sigma of 0.85 uA (doc/design_notes.md). On the first-cut sha, extracted, the supply-end runs in keipipe.toml gave 0.0071 uA at 2.7 V and 0.0044 uA at 3.6 V; they have not been run on the settled sha. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
 
@@ -66,7 +73,13 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-The CI run named above took 2868 s of wall time on 8 cores (`.ci/run`, which prints it). Its longest single run is the dynamic bench at tt: `make sim`, which runs that bench alone, took 1716 s of user CPU time and 33 minutes of wall time (`/usr/bin/time -v make sim`, 2026-12-21, beside another job).
+The first cut's CI run took 2868 s of wall time on 8 cores (`.ci/run`, which prints it), and its longest single run, the dynamic bench at tt, 1716 s of CPU. signoff starts the runs in the order of the rows, eight at a time. CPU time of one run of each bench, from ngspice's rusage (analysis time) in the runs behind the table above, on this 8-core machine while it carried two or three other simulations:
+
+| Bench | Runs in CI | CPU time a run | Circuit and record |
+|---|---|---|---|
+@CPU_ROWS@
+
+Together that is about @TOTAL@ s of CPU in keipipe.toml, about @WALL@ s of wall time on 8 cores before the fault runs, the drawn sha's configuration and `make test`. The dynamic run, the longest, stays above the 20 minutes aimed at (doc/design_notes.md).
 
 signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners on the extracted sha: `/usr/bin/time -v signoff run signoff/sha.toml -j 2` on the settled sha took 5266 s of user CPU time and 58 minutes of wall time, beside other jobs. Magic extracts one transistor a finger (969 in the settled sha, against 46 MOS instances in its schematic), so its sha_line runs take longer than the schematic's, and the converter's benches, which now hold the extracted sha, will take longer than the times above. Their new times are not measured yet.
 
@@ -77,8 +90,8 @@ signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners o
 | cells/ | One SPICE subcircuit per block. Leaves: sha, doubler, fanout, ccmp, clkgen, bias, lshift. Hierarchy: stage, flash, keipipe. |
 | layout/ | The sha's layout script for Magic, the step that adds EXTBlock to its GDS, and the plot script |
 | rtl/keipipe_correct.sv | Correction logic |
-| benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures |
+| benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures, and the loads shared by the decks (stage_load, clock_load, bias_load) |
 | analysis/ | Measurement code: lines, code statistics, SINAD, loop gain, waveform reading |
-| tests/ | Tests of the measurement code, with their inputs in tests/cases |
+| tests/ | Tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | The sign-off configurations (keipipe.toml for the converter, sha.toml for the drawn sha), their locked limits and the pending list |
 | doc/ | Design notes, design review and block interfaces; spectrum.png is generated by benches/spectrum_plot.py from the `make sim` run, sha_layout.png by layout/plot.py |
