@@ -13,11 +13,12 @@ from analysis.waves import print_figure, read_wrdata  # noqa: E402
 BLOCKS = ["sha"] + [f"doubler{k}" for k in range(1, 7)] + ["fanout"] + [f"ccmp{k}" for k in range(1, 16)]
 THRESHOLDS = {f"thr{k}": 4e-6 for k in range(1, 13)} | {"thr13": 8e-6, "thr14": 8e-6}
 LINE = 10e-6
+DAC_UNIT = 32e-6
 WINDOW = 100e-9
 
 
 def main(folder):
-    names = [f"i(v{name})" for name in BLOCKS + list(THRESHOLDS)]
+    names = [f"i(v{name})" for name in BLOCKS + list(THRESHOLDS) + ["dacread"]]
     time, columns = read_wrdata(folder / "bias.dat", ["v(vdd)"] + names)
 
     # Currents are read over the last 100 ns, 2 us after the supply has ramped up.
@@ -28,6 +29,7 @@ def main(folder):
     thresholds = np.array([100 * (current(name) / nominal - 1) for name, nominal in THRESHOLDS.items()])
     print_figure("line_error_pct", worst(lines))
     print_figure("threshold_error_pct", worst(thresholds))
+    print_figure("dac_error_pct", 100 * (current("dacread") / DAC_UNIT - 1))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ rref vbench iref 100meg
 cref iref 0 1p
 
 * BIAS CELL
-xbias vdd 0 iref sha_line doubler1_line doubler2_line doubler3_line doubler4_line doubler5_line doubler6_line fanout_line ccmp1_line ccmp2_line ccmp3_line ccmp4_line ccmp5_line ccmp6_line ccmp7_line ccmp8_line ccmp9_line ccmp10_line ccmp11_line ccmp12_line ccmp13_line ccmp14_line ccmp15_line thr1_line thr2_line thr3_line thr4_line thr5_line thr6_line thr7_line thr8_line thr9_line thr10_line thr11_line thr12_line thr13_line thr14_line bias
+xbias vdd 0 iref sha_line doubler1_line doubler2_line doubler3_line doubler4_line doubler5_line doubler6_line fanout_line ccmp1_line ccmp2_line ccmp3_line ccmp4_line ccmp5_line ccmp6_line ccmp7_line ccmp8_line ccmp9_line ccmp10_line ccmp11_line ccmp12_line ccmp13_line ccmp14_line ccmp15_line thr1_line thr2_line thr3_line thr4_line thr5_line thr6_line thr7_line thr8_line thr9_line thr10_line thr11_line thr12_line thr13_line thr14_line dac_line bias
 
 * LOADS
 * Each line feeds its block's diode through a 0 V source that reads its current, and each
@@ -130,13 +130,23 @@ vthr14 thr14_input thr14_line 0
 xthr14_load vdd thr14_input threshold_load
 cwthr14 thr14_line 0 100f
 
+* DAC LINE
+* The gates of eleven DAC units lumped into one device, and a twelfth unit whose current is read
+* with its drain where a stage's steering switch holds it
+xdac_gates 0 dac_line 0 0 sg13_hv_nmos w=901.12u l=10u ng=352 ad=171.21p as=188.11p pd=1034.88u ps=1160.72u
+xdac_top dac_drain dac_line dac_mid 0 sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+xdac_bot dac_mid dac_line 0 0 sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+vdacread dac_supply dac_drain 0
+vdac_supply dac_supply 0 0.8
+cwdac dac_line 0 300f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14)
+save v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14) i(vdacread)
 tran 1n 3u
-wrdata bias.dat v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14)
+wrdata bias.dat v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14) i(vdacread)
 .endc
 .end

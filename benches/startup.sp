@@ -17,17 +17,13 @@ cdecouple_core vddd 0 1n
 vbench vbench 0 {vdd}
 
 * CLOCK
-* A core-supply AND gate passes the 10 MHz clock, so its swing follows vddd up. enable falls
-* while the clock is low after its fall at 2.85 us and returns 5 us later, before the rise at
-* 7.9 us, so the clock stops low without a runt pulse.
-vclockin clockin 0 pulse({vddd} 0 50n 0.5n 0.5n 49.5n 100n)
-venable enable 0 pwl(0 {vddd} 2860n {vddd} 2860.5n 0 7860n 0 7860.5n {vddd})
-xnand_p1 clockb clockin vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnand_p2 clockb enable vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnand_n1 clockb clockin nand_mid 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnand_n2 nand_mid enable 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xbuffer_p clockdrive clockb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xbuffer_n clockdrive clockb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* The 10 MHz clock swings to the core supply as it ramps. enable falls while the clock is low
+* after its fall at 2.55 us and returns 5 us later, before the rise at 7.6 us, so the clock
+* stops low without a runt pulse. A gate made the clock's edges between the sources' breakpoints,
+* where the co-simulated logic met time reversals that ngspice reports as errors.
+vclockunit clockunit 0 pulse(1 0 50n 0.5n 0.5n 49.5n 100n)
+venable enable 0 pwl(0 1 2560n 1 2560.5n 0 7560n 0 7560.5n 1)
+bclock clockdrive 0 v=v(core)*v(clockunit)*v(enable)
 rclock clockdrive clk 100
 
 * LOGIC RESET
@@ -58,7 +54,7 @@ save v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1
 * (doc/design_notes.md). A 10 ns step limit lets the stopped clock pass in large steps.
 option reltol=1e-4 trtol=20
 set xtrtol=20
-tran 1n 9200n 0 10n
+tran 1n 8900n 0 10n
 wrdata startup.dat v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 .endc
 .end

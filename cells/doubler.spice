@@ -23,12 +23,14 @@ Xtdiode vt vt vss vss sg13_hv_nmos w=38.4u l=4u ng=4 ad=7.296p as=10.18p pd=39.9
 * fixed sink bias, one 15 uA sink unit
 Xfsource vf vpb vdd vdd sg13_hv_pmos w=15u l=1u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 Xfdiode vf vf vss vss sg13_hv_nmos w=11u l=8u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
-* tail reference (42k) and cascode gate. The replica runs at three times the cascode
-* density, so the drains sit 40k x 10 uA plus one overdrive above the tail node.
-Xnsource vcn vpb vdd vdd sg13_hv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-Xndiode vcn vcn vr2 vss sg13_hv_nmos w=2.8u l=2u ng=1 ad=0.952p as=0.952p pd=6.28u ps=6.28u
-Xrmargin vr2 vref vss rppd w=0.5e-6 l=77e-6
-Xrref vref vss vss rppd w=0.5e-6 l=81e-6
+* tail reference (10.5k) and cascode gate. The replica runs at three times the cascode
+* density, so the drains sit 10k x 40 uA plus one overdrive above the tail node. At 10 uA
+* through 82k the cascode gates (about 6 pF) took 400 ns to settle after power-up, so the
+* replica runs at 40 uA through a quarter of the resistance.
+Xnsource vcn vpb vdd vdd sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+Xndiode vcn vcn vr2 vss sg13_hv_nmos w=11.2u l=2u ng=2 ad=2.128p as=3.808p pd=11.96u ps=23.76u
+Xrmargin vr2 vref vss rppd w=0.5e-6 l=19.25e-6
+Xrref vref vss vss rppd w=0.5e-6 l=20.25e-6
 * bypass the reference and the cascode gates against the sense pair's gate coupling
 Xcref vref vss cap_cmim w=26e-6 l=26e-6
 Xccas vcn vss cap_cmim w=36e-6 l=36e-6
