@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who read only the specification and the plan.
 They worked concrete cases through it and reported faults they could show. A second reading of the
 plan later added case 13, a reading of the first cut's netlists against the kit's mismatch
-coefficients (hv NMOS 7 mV·um and 0.5%, hv PMOS 4.5 mV·um and 0.4%) cases 14 to 16, and a
-review of the first cut's benches case 17. The table keeps each finding, what we changed, and
+coefficients (hv NMOS 7 mV·um and 0.5%, hv PMOS 4.5 mV·um and 0.4%) cases 14 to 16, a review of
+the first cut's benches cases 17 to 25, and a review of the split sinks, the shared DAC line and
+the settled sha by a reviewer who had no part in them cases 26 to 31. The table keeps each finding, what we changed, and
 the bench or run that covers it. A bench named in signoff/pending does not yet meet its limit,
 and a part named there is not built yet.
 
@@ -138,3 +139,118 @@ and a part named there is not built yet.
      - The static run holds code 248 for nine periods, and the first code after the step is
        compared with the code of the same input eight periods later.
      - static (row static_step_recovery)
+   * - 18
+     - CI took 2868 s on 8 cores against an aim of 30 minutes, and the block benches, which held
+       the sha, stage 1 and a whole stage 2 for 4.2 us, cost more than the whole converter. 85% of
+       their time points fell in the 14 ns after each clock edge, so a larger step limit could not
+       help.
+     - serious
+     - sha_line ends stage 1 in its doubler with the comparators' input diodes, residue loads
+       stage 1 with stage 2 in the same form, and the stability bench feeds the copies into those
+       diodes. Figures moved by under 0.0001 uA and 0.001%.
+     - CI wall time and run times in the README
+   * - 19
+     - The block benches ran with trtol 20 and cshunt 30 fF and the converter benches with reltol
+       3e-4 and trtol 50, and no run compared them with ngspice's defaults. The looser pair let a
+       time step grow past the point where a latch's Newton matrix is singular.
+     - serious
+     - sha_line and residue at the defaults agree with their own settings within 0.0001 uA and
+       0.0011%. The converter benches dropped the looser settings, and each long bench keeps a
+       truncation tolerance (reltol times trtol) of 0.002 to 0.003.
+     - doc/design_notes.md, run time and latch entries
+   * - 20
+     - The comparator bench read offsets in 2 uA steps, and one sample decided 1 at 10 uA and 0 at
+       11 and 12 uA.
+     - serious
+     - The chatter came from the time step. Past the singular step the integrator's growth factor
+       for the latch's differential mode changes sign and the latch resolves to the wrong side. The
+       bench reads 0.5 uA steps with trapezoidal integration and trtol 3, and 40 samples show no
+       chatter.
+     - comparator (rows comparator_offset_sigma and comparator_lo_offset_sigma)
+   * - 21
+     - After a dead start a stage's residue error halved only once a period, from a node with a time
+       constant near 140 ns, and the step-recovery figure compared the first code with the code
+       one period later (case 17).
+     - serious
+     - The node was the doubler's tail bias line vt, which the tail units' first track lifts by
+       50 mV through their gate charge. Its diode now runs at 40 uA, and the residue error after a
+       dead start is under 0.03 uA from the seventh period.
+     - wake (make wake); static (row static_step_recovery)
+   * - 22
+     - The lowest common-mode loop margin was 62.1° on the schematic, and drawing adds capacitance
+       on loopout and loopin.
+     - serious
+     - The sha's loop amplifier and loads were resized and the doubler's loop takes a 7.5 kOhm,
+       10.4 pF lag network. Every loop keeps at least 65° on the schematic before drawing.
+     - stability at tt, slow and fast with the extracted sha (row cm_loop_phase_margin)
+   * - 23
+     - No bench started the converter from zero supply, and the bias cell once had a second stable
+       state.
+     - serious
+     - The start-up bench ramps vdd and vddd from 0 V in 1 us with the clock and iref running and
+       then stops the clock for 5 us. It found the doublers' cascode gate line settling with
+       400 ns, whose replica now runs at 40 uA through a quarter of the resistance, and the codes
+       at code 128's centre stay within one code from 7.6 periods after vdd at tt.
+     - startup (rows startup_periods and restart_periods)
+   * - 24
+     - The front end's noise was about 0.16 uA rms at the input against the 0.1 uA budgeted, which
+       leaves the model under 2 dB of SINAD margin.
+     - serious
+     - The sha's hold capacitance went to about 4.45 pF a side with stronger pairs and longer output
+       mirrors. The settling of the input after a full-scale step limits the hold capacitance.
+     - make noise (records/noise.toml); doc/design_notes.md, noise estimate
+   * - 25
+     - The static deck at slow, started at code 0's centre, stopped at 114 ns with the time step
+       too small, while the same deck started at 1.25 uA ran through.
+     - serious
+     - The flash's middle comparator latched from balance in the dead first period and regenerated
+       with 0.33 ns, and ngspice took a 0.50 ns step across it. The converter benches keep a smaller
+       truncation tolerance and 1 ns steps in the pseudo-transient, and static starts at 0.25 uA at
+       every corner.
+     - static at tt, slow and fast (first point 0.25 uA)
+   * - 26
+     - The six stages' DAC units hang on one 32 uA diode, about 10,650 um² of gate (about 33 pF)
+       against 0.12 mS, so the line settles with about 280 ns after power-up. The units come within
+       1% of their current 13.4 periods after vdd at slow, and at code 230's centre the codes come
+       within one code only after 16.6 periods. The start-up bench reads code 128's centre, where
+       every stage decides 0 and the line's error cancels.
+     - serious
+     - None in this round. The bias bench reads a DAC unit on the loaded line (−0.99% at tt, 2 us
+       after the ramp). A faster line needs more diode current at the same density, whose PMOS
+       source would load the block lines' gate line.
+     - bias (figure dac_error_pct, no row); signoff/pending (dac_line_startup)
+   * - 27
+     - The bias bench connected 40 nodes to the bias cell, which now has 41 ports, so ngspice
+       stopped and the bias rows gave no value.
+     - serious
+     - The bench connects the DAC line with the gates of the twelve units as its load.
+     - bias (rows bias_line_error and bias_threshold_error)
+   * - 28
+     - The first held sample after a full-scale step is 0.464 uA low at slow on the extracted sha
+       (0.39% of the step) against the 0.1% of the plan, and an input step during the hold moves
+       the held current that stage 1 takes by −0.29 uA for a step of −111.5 uA.
+     - serious
+     - The settling is the trade recorded against the hold capacitance. The hold-mode error comes
+       through the sha's shared cascode and tail bias lines, and separate lines for the input and
+       held sides are not drawn in this round.
+     - static (row static_inl, in signoff/pending at fast); doc/design_notes.md
+   * - 29
+     - The sha's output cascodes keep 0.099 V beyond their saturation voltage at slow, and 0.078 V
+       at 160 uA, against the 0.1 V that the other devices keep.
+     - minor
+     - None. Their drains are stage 1's input, and no row moved.
+     - sha_line and residue at slow
+   * - 30
+     - At 160 uA stage 2's low-side input node falls to 38 mV while stage 1 tracks, with its fixed
+       sinks in triode, beyond the 25% over range that the plan covers.
+     - minor
+     - None in this round. The first code after the return from 160 uA reads two codes high at
+       fast.
+     - static (row overrange_recovery, in signoff/pending at fast)
+   * - 31
+     - In the stability bench a holding block's gates sit near 0 V, so the held side carries no
+       current. With the gates tied to their inputs through 1 GOhm the margins at fast are the
+       same, and at slow the bench's hold case reads about 12° below the tracking case.
+     - minor
+     - None. The bench errs on the safe side.
+     - stability
