@@ -87,7 +87,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **The block benches cost more than the whole converter.** sha_line and residue held the sha, stage 1 and a whole stage 2 with four comparators for 4.2 us after a 3 us pseudo-transient. At tt sha_line took 21621 time points, 8833 rejected points and 110137 Newton iterations, with 84% of its time in the model evaluation (rusage, commit 568a859). 85% of the time points fell in the 14 ns after each clock edge, where the steps went down to 4 ps, and the rest of each period was stepped at the 1 ns limit, so a larger step limit could not help. The sha's held current is read before stage 1 latches and never reaches stage 2, so sha_line now ends the sha in stage 1's doubler with the comparators' input diodes in place of the comparators (benches/stage_load.spice) and ends stage 1 in a next stage's input diodes. residue keeps stage 1 whole and loads it with stage 2 in the same form, which presents the same input node. With the first cut's tolerances kept, sha_line at tt takes 95071 iterations and 231 s on a similarly loaded machine, and its figures move by under 0.0001 uA and 0.001% (table below).
 - **The stability bench spent its time on operating points.** Each of its 24 AC runs needs its own operating point, found by gmin stepping in about 19 s. The comparators play no part in the common-mode loops, so the bench now feeds the doublers' copies into the comparators' input diodes and sets the DAC to the decision that both comparators reach at either end of the range. The twelve margins at tt agree with the first cut's within 0.01°, and the run takes about 155 s instead of about 800 s.
 - **Comparator decisions chatter near the threshold.** In the first cut's comparator bench one sample decided 1 at 10 uA, then 0 at 11 and 12 uA, with its threshold near 12.5 uA. The cause is the time step, not the comparator. A step longer than the singular step of the entry above does not only stop a run: where Newton still converges, the implicit integrator's growth factor for the latch's differential mode has changed sign and the latch resolves to the wrong side. One comparator with ideal 24 uA input currents, fed alternating differences from ±1.6 down to ±0.05 uA (stage-input scale) one decision a period, decided every one correctly at tt, slow and fast with gear, reltol 1e-4 and trtol 20. With the first cut's converter settings (reltol 3e-4, trtol 50, abstol 0.1 nA, vntol 10 uV) it decided 7 of the 24 wrongly at fast, up to ±0.2 uA, and stopped at tt (scratch decks, `--corner tt,slow,fast`). The comparator bench now reads 0.5 uA steps with trapezoidal integration and trtol 3, and its 40 mismatch samples at tt show no chatter (chatter_ua 0 in every sample; hi sigma 2.66 uA, lo sigma 2.44 uA). The same single-comparator test under trtol 3 still stopped at fast, so a finer ramp or another corner could meet the failure again; a run that meets it stops and gives no figure.
-- **Start-up took 10.6 periods at tt.** The start-up bench ramps vdd and vddd from 0 V in 1 us with the clock and iref running and the input at code 128's centre, and releases the logic's reset when vddd is up. vdd reaches 99% of 3.3 V at 1.09 us. valid rises 4.6 periods later, the codes read 127 until 1.95 us, then 131, 130 and 129, and stay within one code of the settled 129 from the read at 2.15 us, 10.6 periods after vdd (`signoff sim signoff/keipipe.toml startup --corner tt`, schematic). That read carries the sample taken 5.6 periods after vdd: five periods are the pipeline's latency, and the samples before it fall while the bias lines still settle after the ramp (+1.8% at 1.2 us and +0.2% at 1.4 us in the bias bench at tt). After the clock had stopped for 5 us, the codes were right from the first read (0.5 periods). The settled code for code 128's centre is 129 here, while the static run reads 128 at that input, which is not explained yet. In the ramp every latch resolves from balance while the supplies rise; trapezoidal integration at the default tolerances stopped at 1.56 us (with a 10 ns step limit) and 1.00 us (5 ns limit), gear at the default tolerances at 0.96 us, where the clock generator's input level shifter flipped slowly with vddd at 1.03 V. Gear with reltol 3e-4 and trtol 20 ran through, so the bench keeps those. With the doubler's tail bias diode at 40 uA and the split sinks, a run with 16 nodes saved (a copy of the start-up deck at tt, schematic) showed the cascode gate line vcn of every doubler 1.14 V low when vdd reached 3.3 V and settling with about 400 ns, behind its 10 uA replica on 82 kOhm and about 6 pF of cascode gates, and stage 3's common-mode loop driven to its rail until 1.7 us, while the block lines were within 0.4% from 1.4 us. The replica now runs at 40 uA through a quarter of the resistance, which keeps vcn and the loop reference vref where they were. The codes then stay within one code of the settled 129 from 7.57 periods after vdd, and after the clock stop from 0.5 periods (`signoff sim signoff/keipipe.toml startup --corner tt`, extracted sha). In that bench the clock came from a core-supply gate, whose edges fell between the sources' breakpoints, and with reltol 1e-4 the co-simulated logic met a time reversal at every clock edge after reset, which ngspice prints as an error, so no figure was read. The clock is now the core supply times a unit pulse and an enable, and the run met none. Stage 1's residue gains at tt with the new replica are 2.00039, 1.99913 and 2.00026, and the lowest loop margin at tt is 68.6° (`signoff sim signoff/keipipe.toml residue --corner tt` and the same for stability, extracted sha).
+- **Start-up took 10.6 periods at tt.** The start-up bench ramps vdd and vddd from 0 V in 1 us with the clock and iref running and the input at code 128's centre, and releases the logic's reset when vddd is up. vdd reaches 99% of 3.3 V at 1.09 us. valid rises 4.6 periods later, the codes read 127 until 1.95 us, then 131, 130 and 129, and stay within one code of the settled 129 from the read at 2.15 us, 10.6 periods after vdd (`signoff sim signoff/keipipe.toml startup --corner tt`, schematic). That read carries the sample taken 5.6 periods after vdd: five periods are the pipeline's latency, and the samples before it fall while the bias lines still settle after the ramp (+1.8% at 1.2 us and +0.2% at 1.4 us in the bias bench at tt). After the clock had stopped for 5 us, the codes were right from the first read (0.5 periods). The settled code for code 128's centre is 129 here, while the static run reads 128 at that input, which is not explained yet. In the ramp every latch resolves from balance while the supplies rise; trapezoidal integration at the default tolerances stopped at 1.56 us (with a 10 ns step limit) and 1.00 us (5 ns limit), gear at the default tolerances at 0.96 us, where the clock generator's input level shifter flipped slowly with vddd at 1.03 V. Gear with reltol 3e-4 and trtol 20 ran through, so the bench keeps those. With the doubler's tail bias diode at 40 uA and the split sinks, a run with 16 nodes saved (a copy of the start-up deck at tt, schematic) showed the cascode gate line vcn of every doubler 1.14 V low when vdd reached 3.3 V and settling with about 400 ns, behind its 10 uA replica on 82 kOhm and about 6 pF of cascode gates, and stage 3's common-mode loop driven to its rail until 1.7 us, while the block lines were within 0.4% from 1.4 us. The replica now runs at 40 uA through a quarter of the resistance, which keeps vcn and the loop reference vref where they were. The codes then stay within one code of the settled code from 7.57, 8.57 and 7.57 periods after vdd at tt, slow and fast, and after the clock stop from 0.5 periods at each (`signoff sim signoff/keipipe.toml startup --corner tt`, and `--corner slow,fast`, extracted sha). A run takes about 25 minutes of wall time on a machine loaded with ten simulations. In that bench the clock came from a core-supply gate, whose edges fell between the sources' breakpoints, and with reltol 1e-4 the co-simulated logic met a time reversal at every clock edge after reset, which ngspice prints as an error, so no figure was read. The clock is now the core supply times a unit pulse and an enable, and the run met none. Stage 1's residue gains at tt with the new replica are 2.00039, 1.99913 and 2.00026, and the lowest loop margin at tt is 68.6° (`signoff sim signoff/keipipe.toml residue --corner tt` and the same for stability, extracted sha).
 - **First code after the over-range input two codes high at fast.** The static run ends at 160 uA for five periods and then returns to code 230's centre. On the merged design at fast the first code after the return read 232 and the following ones 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), so the first sample after the 44.75 uA step down from over range is about 1 uA high. The step from full scale within range recovers within the row (0 codes). The cause is not found in this round, and overrange_recovery at fast is listed in signoff/pending.
 - **Run time of the benches.** The CI run of the first cut took 2868 s on 8 cores, and its single longest run, dynamic at tt, 1716 s of CPU. The changes above move no figure beyond the aims set for them. On the same netlist, with the first cut's decks and settings and with the new ones:
 
