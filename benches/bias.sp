@@ -13,7 +13,7 @@ rref vbench iref 100meg
 cref iref 0 1p
 
 * BIAS CELL
-xbias vdd 0 iref sha_line doubler1_line doubler2_line doubler3_line doubler4_line doubler5_line doubler6_line fanout_line ccmp1_line ccmp2_line ccmp3_line ccmp4_line ccmp5_line ccmp6_line ccmp7_line ccmp8_line ccmp9_line ccmp10_line ccmp11_line ccmp12_line ccmp13_line ccmp14_line ccmp15_line thr1_line thr2_line thr3_line thr4_line thr5_line thr6_line thr7_line thr8_line thr9_line thr10_line thr11_line thr12_line thr13_line thr14_line bias
+xbias vdd 0 iref sha_line doubler1_line doubler2_line doubler3_line doubler4_line doubler5_line doubler6_line fanout_line ccmp1_line ccmp2_line ccmp3_line ccmp4_line ccmp5_line ccmp6_line ccmp7_line ccmp8_line ccmp9_line ccmp10_line ccmp11_line ccmp12_line ccmp13_line ccmp14_line ccmp15_line thr1_line thr2_line thr3_line thr4_line thr5_line thr6_line thr7_line thr8_line thr9_line thr10_line thr11_line thr12_line thr13_line thr14_line dac bias
 
 * LOADS
 * Each line feeds its block's diode through a 0 V source that reads its current, and each
@@ -129,6 +129,8 @@ cwthr13 thr13_line 0 100f
 vthr14 thr14_input thr14_line 0
 xthr14_load vdd thr14_input threshold_load
 cwthr14 thr14_line 0 100f
+xdac_load dac 0 dac_line_load
+cwdac dac 0 150f
 
 .control
 set num_threads=1

@@ -24,6 +24,11 @@ xdiode line line vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u 
 xgates vss line vss vss sg13_hv_nmos w=4u l=2u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
 .ends ccmp_bias_load
 
+* The DAC gate line: the twelve units of the six stages, each two series 40.96/10 halves
+.subckt dac_line_load line vss
+xgates vss line vss vss sg13_hv_nmos w=983.04u l=10u ng=384 ad=186.78p as=205.21p pd=1129u ps=1266.2u
+.ends dac_line_load
+
 * The input diode of the comparator whose input node the threshold sink pulls on
 .subckt threshold_load vdd line
 xdiode line line vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
