@@ -5,7 +5,7 @@ DYNAMIC_RUN := build/signoff/keipipe.sim.dynamic/spec/dynamic/tt
 # The benches' post scripts call python3, which must be the one with the requirements.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test noise mismatch drift wake clean layout-plot
+.PHONY: all sim test noise mismatch drift wake crossings clean layout-plot
 
 all: build/keipipe_correct.vvp $(VENV)/ready build/gds/sha.gds build/pex/sha.spice
 
@@ -68,6 +68,21 @@ drift: all
 
 wake: all
 	signoff sim signoff/keipipe.toml wake --corner tt --at vdd=2.7 --out build/wake
+
+# The block benches at the crossings of records/crossings.toml, the locked slow corner among
+# them. Every bench runs whatever another gave, and the target fails at the end if a row was
+# missed or a run gave no figure. The comparator's rows are sigma rows over samples, and
+# --samples 0 runs it once a crossing, without mismatch, for its thresholds.
+CROSSINGS := slow,ss_cold_3v6,ff_hot_2v7,ff_cold_3v6,ss_hot_2v7,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := clkgen lshift bias comparator residue sha_line
+
+crossings: all
+	@failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed:$$failed"; exit 1; fi; \
+	echo "crossings: every row met at every crossing"
 
 clean:
 	rm -rf build
