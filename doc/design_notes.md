@@ -40,6 +40,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 ## Bias
 
 - **A loop that could sit at zero current.** A separately biased cascode made a second stable state. A plain feed sink broke the loop but sat at 2 V against 0.4 V on the reference, and the block lines came out 5% high. The input diode is now lifted by a resistor, with a cascoded feed sink, and the lines are within 0.2%.
+- **Bias bench stopped before its first step.** The bias cell gained its dac port with the shared DAC line, but the bias bench still instantiated it without one, so ngspice stopped on too few nodes for the subcircuit at all seven crossings of `make crossings` (below). The fault lies in the deck, so it held at every corner. The bench now hangs the gates of the twelve DAC units of the six stages, lumped into one device, and 150 fF of wire on the line. `signoff sim signoff/keipipe.toml bias --corner tt,slow,fast` (schematic) then gives +0.200, +0.118 and +0.323% on the worst block line and +0.239, +0.131 and +0.510% on the worst threshold line.
 
 ## Doubler, fanout and comparator
 
@@ -100,6 +101,40 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 | sha_line, tt | Newton iterations, CPU | 110137, 885 s | 95071, 231 s |
 
   The CPU times come from ngspice's rusage on a machine shared with other jobs, so they vary by about a third between runs, and the iteration counts compare better. At ngspice's default reltol and trtol, sha_line and residue at tt agree with the tolerances that they keep (gear, reltol 1e-4, trtol 20) on the same decks within 0.0001 uA and 0.0011% (line error 0.00229 against 0.00239 uA, gain error +0.0619 against +0.0630%, offset −0.0199 against −0.0197 uA) and within 0.00002 in each residue gain (1.99976, 1.99870 and 1.99974 against 1.99977, 1.99870 and 1.99976). The dynamic run stays above 20 minutes of CPU: the whole converter needs about 1090 Newton iterations a period at these settings, after about 7500 in the pseudo-transient, each evaluating all 1343 transistors, and 74 periods are the least that 64 settled samples and their codes need.
+
+## Crossings
+
+The locked corners pair ss with −40 °C, 2.7 V and wcs passives, and ff with 85 °C, 3.6 V and bcs passives. We ran each block's shortest bench once at the other crossings that the specification's ranges allow, with vddd following vdd as in the locked corners (1.08 V at 2.7 V, 1.32 V at 3.6 V). `make crossings` runs `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2` for clkgen, lshift, bias, comparator, residue and sha_line, at the locked slow corner and at the six corners of records/crossings.toml:
+
+| Crossing | Process | Temperature | vdd | Passives |
+|---|---|---|---|---|
+| slow | ss | −40 °C | 2.7 V | wcs |
+| ss_cold_3v6 | ss | −40 °C | 3.6 V | wcs |
+| ff_hot_2v7 | ff | 85 °C | 2.7 V | bcs |
+| ff_cold_3v6 | ff | −40 °C | 3.6 V | bcs |
+| ss_hot_2v7 | ss | 85 °C | 2.7 V | wcs |
+| ss_passives_bcs | ss | −40 °C | 2.7 V | bcs |
+| ff_passives_wcs | ff | 85 °C | 3.6 V | wcs |
+
+sha_line simulates the extracted sha (build/pex/sha.spice, Magic's extraction with its parallel fingers merged), and every other block is the schematic. The clkgen, lshift, bias, comparator and residue figures come from the target's run on the configuration of commit 49715a2, which included signoff/keipipe.toml whole. `--corner` replaces the corners of every row, so that configuration also put the supply-end rows' vdd sweep at each crossing, and the run was stopped in residue's sweep once all seven crossings had their figures. records/crossings.toml now repeats keipipe.toml's settings, benches and block rows instead, and sha_line comes from `make crossings CROSSING_BENCHES=sha_line` on it.
+
+Every row is met at every crossing. The figures below are non-overlap and on-time for clkgen, the worse edge's delay for lshift, the worst block and threshold lines for bias, the three stage-1 gains (d = −1, 0, +1) for residue, and line error, gain error and offset for sha_line.
+
+| Crossing | clkgen (ns) | lshift (ns) | bias (%) | residue | sha_line, extracted | Met |
+|---|---|---|---|---|---|---|
+| slow | 5.470, 42.575 | 2.160 | +0.118, +0.131 | 1.99984, 1.99860, 1.99954 | 0.0102 uA, −0.076%, −0.045 uA | yes |
+| ss_cold_3v6 | 4.960, 44.171 | 1.288 | +0.223, +0.302 | 2.00035, 1.99913, 2.00002 | 0.0098 uA, −0.028%, −0.076 uA | yes |
+| ff_hot_2v7 | 5.333, 43.600 | 1.411 | +0.163, +0.170 | 2.00089, 1.99877, 2.00017 | 0.0165 uA, −0.040%, −0.053 uA | yes |
+| ff_cold_3v6 | 3.496, 45.982 | 0.877 | +0.297, +0.430 | 2.00066, 1.99940, 2.00028 | 0.0079 uA, +0.005%, −0.055 uA | yes |
+| ss_hot_2v7 | 6.537, 41.743 | 2.117 | +0.123, +0.132 | 1.99992, 1.99774, 1.99929 | 0.0239 uA, −0.081%, −0.069 uA | yes |
+| ss_passives_bcs | 4.572, 43.392 | 2.160 | +0.132, +0.144 | 2.00006, 1.99872, 1.99964 | 0.0108 uA, −0.067%, −0.040 uA | yes |
+| ff_passives_wcs | 4.936, 44.522 | 1.039 | +0.259, +0.426 | 2.00107, 1.99920, 2.00051 | 0.0115 uA, −0.014%, −0.099 uA | yes |
+
+The comparator bench ran once at each crossing without mismatch, because its rows are sigma rows over samples. At every crossing stage 1's hi comparator tripped between +16.0 and +16.5 uA and its lo comparator between −16.0 and −16.5 uA, which is the bench's 0.5 uA step, and no decision chattered. These thresholds are those of corners without mismatch, so symmetry makes them good. Their mismatch figures are the sigma rows at tt (2.58 and 2.50 uA over 40 samples in the CI run).
+
+ss at 85 °C and 2.7 V is the worst crossing for three benches, and none of its figures is met with less margin than the clock generator's on-time, 41.74 ns against 40 ns. There the non-overlap is also the longest (6.54 ns), and the on stretch is what the 50 ns half period leaves after it and the slower edges. The middle residue segment (1.99774) and the S/H line error (0.0239 uA) are also lowest there, and both keep a wide margin. The offsets of sha_line are those of corners without mismatch as well (the settled schematic's DC mismatch run gives 0.85 uA sigma, above).
+
+The fanout and the flash have no block bench of their own. The shortest converter bench that holds them is static (the whole converter for a 4.6 us transient after a 3 us pseudo-transient), ahead of startup (9.2 us) and dynamic (7.4 us with 64 samples).
 
 ## Noise estimate
 
