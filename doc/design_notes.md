@@ -77,6 +77,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Held gates with no DC path.** A held gate is tied only through its open switch, so an operating point with a block in hold is singular. A 1 Tohm shunt on every node (rshunt) gives it a path and moves a 2 pF hold capacitor by under 1 uV in a period.
 - **Co-simulation time reversal.** ngspice steps back after Icarus has advanced past a clock edge, and the Icarus interface reports a time reversal of a few picoseconds. The logic does not step back, so its outputs move up to that much early, which is far below a clock period.
 - **Stages recover slowly from a dead start.** A stage that holds in the operating point has its V-I gates at 0 V. Once its input was live, its residue error halved only about once a period (31, 2.3, 1.0, 0.46 uA at tt and 2.7 V), so some node of the doubler settled with a time constant near 140 ns, and the transient benches give the blocks their first periods to wake. The node was the tail bias line vt. A run of the wake deck with 40 nodes of stage 1 and the bias cell saved, on a copy of the first cut, fitted each node's approach from period to period: vt and the output mirror gates settled with 130 to 141 ns and stage 1's residue with 132 ns, while the ibias line had moved by under 0.1 mV from the second period on. At the first track the four V-I tail units leave deep triode as their common source rises from 0 to 0.4 V, which pumps gate charge into vt (about 7.6 pF on a 10 uA diode) and lifts it by 50 mV. The tail bias diode now runs at 40 uA. With that change alone the residue error in periods 2 to 5 after a dead start was 4.24, 0.021, −0.046 and −0.023 uA, against 4.19, 1.21, 0.54 and 0.25 uA before (wake deck on copies, tt, 2.7 V). With the split sinks the common-mode loop recovers more slowly from the 0.5 V dip that the same first track puts on the stage input, and the error in periods 2 to 8 is 1.86, 0.91, −0.18, −0.11, −0.055, −0.029 and −0.018 uA (`make wake`, tt, 2.7 V, schematic). The cascode gate line vcn still settles with about 400 ns after a dead start, behind about 80 kOhm and 6 pF, and moves the residue by under 20 nA after the eighth period.
+- **Held samples disturbed by a full-scale step, and slow recovery from a large fall.** static on the extracted sha, as keipipe.toml now runs it, reads code 248's centre as 248 on seven of its nine samples and as 247 on the last, which the sha holds while the input falls to code 25's centre 10 ns after the sample. It does so at tt, slow and fast and at ss and ff at 85 °C and 2.7 V (runs in the Crossings section below). At tt and slow that leaves INL at 0.925 LSB, where the CI run on the schematic sha gave 0. When hot, the first sample after that fall (code 25's centre, 90 ns after it) also reads one code high, and the first sample after five periods at 160 uA reads 232 against 230, so INL reaches 1.07 LSB and the over-range return 2 codes, both missed, at fast and at both hot crossings at 2.7 V. With the schematic sha at ss, 85 °C and 2.7 V the last sample of 248 reads right, but code 8's centre reads 7 on the sample held while the input rises by 120 uA 10 ns later, and code 25's centre and the return from 160 uA read as they do with the extracted sha (INL 1.93 LSB, return 2 codes). A sample held while the photocurrent steps by full scale therefore moves by more than 0.25 uA, the extracted sha's coupling changes which of the two steps moves it past a code edge, and when hot the first sample after a large fall reads high. At ss, 85 °C and 2.7 V the stage-1 residue lies within 0.09 uA of 2x − 64d uA over the residue staircase, and sha_line's held currents, with 4 uA steps, lie within 0.03 uA of their line, so neither block bench shows these effects. The cause is not found yet. The next step is a bench that steps the input by full scale during a hold and just before a track, and reads the held currents of the sha and of stage 1. The misses stand in signoff/pending.
 - **Stage 3's loop measured with an input at 0.15 V.** In the stability bench stage 3's doubler takes stage 2's tracking output, four times the input. At 0 and 128 uA of photocurrent one of its inputs sat at 0.15 V with its sink cascode at 20 mV (operating point at slow), so its margin of 65.8° at slow belonged to a state the converter never reaches. Its loop is now measured at 64 uA, where both inputs carry 224 uA.
 - **Offset rows that could not fail.** The locked offset rows run at the corners without mismatch, where symmetry leaves the bench's leakage through rmid and rpd (about −0.02 uA), so they pass whatever the matching. The offset bench takes the sha and stages 1 and 2 over 20 mismatch samples at tt and reads the input-referred offset at zero input, and at both of stage 1's transitions the step that stages 1 and 2 read, with an ideal back end after stage 2. Over the 20 samples of `signoff sim signoff/keipipe.toml offset --samples 20` after the sha was settled (schematic), the offset sigma is 1.23 uA (sha 0.89 uA, stages 0.88 uA, each referred to the input), and the step sigma is 0.062 uA at +16 uA and 0.084 uA at −16 uA, with means of −0.030 and −0.021 uA. The error of stage 1's moving unit against 32 uA has a sigma of 0.22 and 0.21 uA, which is the shared DAC line's own error and drops out of the steps. Stage 1's unit against stage 2's units has a sigma of 0.096 and 0.105 uA, because it also holds both stages' output mirror ratios and stage 2's gain over a 54 uA swing, so the step rows read the step of the reading instead. A sample takes about 4 minutes of CPU (234 s of user time for sample 5 at tt, `/usr/bin/time` on its deck), of which the 3 us pseudo-transient takes about 35 s, judged from nominal runs with 1 and 3 us.
 - **Operating point lost to stepping.** In the first CI run the sha_line deck at typical found no operating point: gmin and source stepping failed and left NaN in the comparators' latch sources, and the pseudo-transient that followed started from them and stopped at once. The transient benches now skip the stepping (`optran 0 0 0`) and go straight to the 3 us pseudo-transient.
@@ -134,7 +135,18 @@ The comparator bench ran once at each crossing without mismatch, because its row
 
 ss at 85 °C and 2.7 V is the worst crossing for three benches, and none of its figures is met with less margin than the clock generator's on-time, 41.74 ns against 40 ns. There the non-overlap is also the longest (6.54 ns), and the on stretch is what the 50 ns half period leaves after it and the slower edges. The middle residue segment (1.99774) and the S/H line error (0.0239 uA) are also lowest there, and both keep a wide margin. The offsets of sha_line are those of corners without mismatch as well (the settled schematic's DC mismatch run gives 0.85 uA sigma, above).
 
-The fanout and the flash have no block bench of their own. The shortest converter bench that holds them is static (the whole converter for a 4.6 us transient after a 3 us pseudo-transient), ahead of startup (9.2 us) and dynamic (7.4 us with 64 samples).
+The fanout and the flash have no block bench of their own. The shortest converter bench that holds them is static (the whole converter for a 4.6 us transient after a 3 us pseudo-transient, 13 to 14 minutes of CPU a run here), ahead of dynamic (7.4 us) and startup (9.2 us). We ran it by hand with `signoff sim signoff/keipipe.toml static -j 1`, first at the two hot crossings at 2.7 V, where the block benches showed the least margin, and then at the locked corners once it had missed there. Every run but one simulates the extracted sha, as keipipe.toml does.
+
+| Options of the run | Corner | INL (LSB) | Over-range return (codes) |
+|---|---|---|---|
+| `--corner fast --at vdd=2.7 --at vddd=1.08` | ff, 85 °C, 2.7 V | 1.07, missed | 2, missed |
+| `--corner slow --at temp=85` | ss, 85 °C, 2.7 V | 1.07, missed | 2, missed |
+| `--corner slow --at temp=85 --schematic` | ss, 85 °C, 2.7 V, schematic sha | 1.93, missed | 2, missed |
+| `--corner fast` | ff, 85 °C, 3.6 V | 1.07, missed | 2, missed |
+| `--corner tt` | tt, 27 °C, 3.3 V | 0.925 | 0 |
+| `--corner slow` | ss, −40 °C, 2.7 V | 0.925 | 0 |
+
+In every run the offset (−0.50 LSB) and gain error (−0.42%, +0.42% with the schematic sha) were met, as were the full-scale step, the code at 160 uA and the back end's decisions, and model_agreement gave no figure, as signoff/pending lists. The misses are not particular to the crossings. Their pattern is in the entry "Held samples disturbed by a full-scale step" above.
 
 ## Noise estimate
 
