@@ -117,7 +117,7 @@ The locked corners pair ss with −40 °C, 2.7 V and wcs passives, and ff with 8
 | ss_passives_bcs | ss | −40 °C | 2.7 V | bcs |
 | ff_passives_wcs | ff | 85 °C | 3.6 V | wcs |
 
-sha_line simulates the extracted sha (build/pex/sha.spice, Magic's extraction with its parallel fingers merged), and every other block is the schematic. The clkgen, lshift, bias, comparator and residue figures come from the target's run on the configuration of commit 49715a2, which included signoff/keipipe.toml whole. `--corner` replaces the corners of every row, so that configuration also put the supply-end rows' vdd sweep at each crossing, and the run was stopped in residue's sweep once all seven crossings had their figures. records/crossings.toml now repeats keipipe.toml's settings, benches and block rows instead, and sha_line comes from `make crossings CROSSING_BENCHES=sha_line` on it.
+sha_line simulates the extracted sha (build/pex/sha.spice, Magic's extraction with its parallel fingers merged), and every other block is the schematic. The clkgen, lshift, bias, comparator and residue figures come from the target's run on the configuration of commit 49715a2, which included signoff/keipipe.toml whole. `--corner` replaces the corners of every row, so that configuration also put the supply-end rows' vdd sweep at each crossing, and the run was stopped in residue's sweep once all seven crossings had their figures. records/crossings.toml now repeats keipipe.toml's settings, benches and block rows instead. sha_line comes from `make crossings CROSSING_BENCHES=sha_line` on it, and a rerun of clkgen, lshift, bias and comparator on it gave the same figures in every printed digit. Residue was not rerun.
 
 Every row is met at every crossing. The figures below are non-overlap and on-time for clkgen, the worse edge's delay for lshift, the worst block and threshold lines for bias, the three stage-1 gains (d = −1, 0, +1) for residue, and line error, gain error and offset for sha_line.
 
