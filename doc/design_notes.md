@@ -41,6 +41,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 ## Bias
 
 - **A loop that could sit at zero current.** A separately biased cascode made a second stable state. A plain feed sink broke the loop but sat at 2 V against 0.4 V on the reference, and the block lines came out 5% high. The input diode is now lifted by a resistor, with a cascoded feed sink, and the lines are within 0.2%.
+- **Bias bench stopped before its first step.** The bias cell gained its dac port with the shared DAC line, but the bias bench still instantiated it without one, so ngspice stopped on too few nodes for the subcircuit at all seven crossings of `make crossings` (below). The fault lies in the deck, so it held at every corner. The bench now hangs the gates of eleven DAC units, lumped into one device, 300 fF of wire and a twelfth unit whose current it reads, with its drain at 0.8 V, on the line. `signoff sim signoff/keipipe.toml bias --corner tt,slow,fast` (schematic) then gives +0.200, +0.118 and +0.323% on the worst block line and +0.239, +0.131 and +0.510% on the worst threshold line. The DAC unit is still 0.99% low at tt and 1.34% low at fast 2 us after the ramp (doc/design_review.rst, case 26).
 
 ## Doubler, fanout and comparator
 
@@ -77,6 +78,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Held gates with no DC path.** A held gate is tied only through its open switch, so an operating point with a block in hold is singular. A 1 Tohm shunt on every node (rshunt) gives it a path and moves a 2 pF hold capacitor by under 1 uV in a period.
 - **Co-simulation time reversal.** ngspice steps back after Icarus has advanced past a clock edge, and the Icarus interface reports a time reversal of a few picoseconds. The logic does not step back, so its outputs move up to that much early, which is far below a clock period.
 - **Stages recover slowly from a dead start.** A stage that holds in the operating point has its V-I gates at 0 V. Once its input was live, its residue error halved only about once a period (31, 2.3, 1.0, 0.46 uA at tt and 2.7 V), so some node of the doubler settled with a time constant near 140 ns, and the transient benches give the blocks their first periods to wake. The node was the tail bias line vt. A run of the wake deck with 40 nodes of stage 1 and the bias cell saved, on a copy of the first cut, fitted each node's approach from period to period: vt and the output mirror gates settled with 130 to 141 ns and stage 1's residue with 132 ns, while the ibias line had moved by under 0.1 mV from the second period on. At the first track the four V-I tail units leave deep triode as their common source rises from 0 to 0.4 V, which pumps gate charge into vt (about 7.6 pF on a 10 uA diode) and lifts it by 50 mV. The tail bias diode now runs at 40 uA. With that change alone the residue error in periods 2 to 5 after a dead start was 4.24, 0.021, −0.046 and −0.023 uA, against 4.19, 1.21, 0.54 and 0.25 uA before (wake deck on copies, tt, 2.7 V). With the split sinks the common-mode loop recovers more slowly from the 0.5 V dip that the same first track puts on the stage input, and the error in periods 2 to 8 is 1.86, 0.91, −0.18, −0.11, −0.055, −0.029 and −0.018 uA (`make wake`, tt, 2.7 V, schematic). The cascode gate line vcn still settles with about 400 ns after a dead start, behind about 80 kOhm and 6 pF, and moves the residue by under 20 nA after the eighth period.
+- **Held samples disturbed by a full-scale step, and slow recovery from a large fall.** static on the extracted sha, as keipipe.toml now runs it, reads code 248's centre as 248 on seven of its nine samples and as 247 on the last, which the sha holds while the input falls to code 25's centre 10 ns after the sample. It does so at tt, slow and fast and at ss and ff at 85 °C and 2.7 V (runs in the Crossings section below). At tt and slow that leaves INL at 0.925 LSB, where the CI run on the schematic sha gave 0. When hot, the first sample after that fall (code 25's centre, 90 ns after it) also reads one code high, and the first sample after five periods at 160 uA reads 232 against 230, so INL reaches 1.07 LSB and the over-range return 2 codes, both missed, at fast and at both hot crossings at 2.7 V. With the schematic sha at ss, 85 °C and 2.7 V the last sample of 248 reads right, but code 8's centre reads 7 on the sample held while the input rises by 120 uA 10 ns later, and code 25's centre and the return from 160 uA read as they do with the extracted sha (INL 1.93 LSB, return 2 codes). A sample held while the photocurrent steps by full scale therefore moves by more than 0.25 uA, the extracted sha's coupling changes which of the two steps moves it past a code edge, and when hot the first sample after a large fall reads high. At ss, 85 °C and 2.7 V the stage-1 residue lies within 0.09 uA of 2x − 64d uA over the residue staircase, and sha_line's held currents, with 4 uA steps, lie within 0.03 uA of their line, so neither block bench shows these effects. The cause is not found yet. The next step is a bench that steps the input by full scale during a hold and just before a track, and reads the held currents of the sha and of stage 1. The misses stand in signoff/pending.
 - **Stage 3's loop measured with an input at 0.15 V.** In the stability bench stage 3's doubler takes stage 2's tracking output, four times the input. At 0 and 128 uA of photocurrent one of its inputs sat at 0.15 V with its sink cascode at 20 mV (operating point at slow), so its margin of 65.8° at slow belonged to a state the converter never reaches. Its loop is now measured at 64 uA, where both inputs carry 224 uA.
 - **Offset rows that could not fail.** The locked offset rows run at the corners without mismatch, where symmetry leaves the bench's leakage through rmid and rpd (about −0.02 uA), so they pass whatever the matching. The offset bench takes the sha and stages 1 and 2 over 20 mismatch samples at tt and reads the input-referred offset at zero input, and at both of stage 1's transitions the step that stages 1 and 2 read, with an ideal back end after stage 2. Over the 20 samples of `signoff sim signoff/keipipe.toml offset --samples 20` after the sha was settled (schematic), the offset sigma is 1.23 uA (sha 0.89 uA, stages 0.88 uA, each referred to the input), and the step sigma is 0.062 uA at +16 uA and 0.084 uA at −16 uA, with means of −0.030 and −0.021 uA. The error of stage 1's moving unit against 32 uA has a sigma of 0.22 and 0.21 uA, which is the shared DAC line's own error and drops out of the steps. Stage 1's unit against stage 2's units has a sigma of 0.096 and 0.105 uA, because it also holds both stages' output mirror ratios and stage 2's gain over a 54 uA swing, so the step rows read the step of the reading instead. A sample takes about 4 minutes of CPU (234 s of user time for sample 5 at tt, `/usr/bin/time` on its deck), of which the 3 us pseudo-transient takes about 35 s, judged from nominal runs with 1 and 3 us.
 - **Operating point lost to stepping.** In the first CI run the sha_line deck at typical found no operating point: gmin and source stepping failed and left NaN in the comparators' latch sources, and the pseudo-transient that followed started from them and stopped at once. The transient benches now skip the stepping (`optran 0 0 0`) and go straight to the 3 us pseudo-transient.
@@ -102,6 +104,51 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 | sha_line, tt | Newton iterations, CPU | 110137, 885 s | 95071, 231 s |
 
   The CPU times come from ngspice's rusage on a machine shared with other jobs, so they vary by about a third between runs, and the iteration counts compare better. At ngspice's default reltol and trtol, sha_line and residue at tt agree with the tolerances that they keep (gear, reltol 1e-4, trtol 20) on the same decks within 0.0001 uA and 0.0011% (line error 0.00229 against 0.00239 uA, gain error +0.0619 against +0.0630%, offset −0.0199 against −0.0197 uA) and within 0.00002 in each residue gain (1.99976, 1.99870 and 1.99974 against 1.99977, 1.99870 and 1.99976). The dynamic run stays above 20 minutes of CPU: the whole converter needs about 1090 Newton iterations a period at these settings, after about 7500 in the pseudo-transient, each evaluating all 1343 transistors, and 74 periods are the least that 64 settled samples and their codes need.
+
+## Crossings
+
+The locked corners pair ss with −40 °C, 2.7 V and wcs passives, and ff with 85 °C, 3.6 V and bcs passives. We ran each block's shortest bench once at the other crossings that the specification's ranges allow, with vddd following vdd as in the locked corners (1.08 V at 2.7 V, 1.32 V at 3.6 V). `make crossings` runs `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2` for clkgen, lshift, bias, comparator, residue and sha_line, at the locked slow corner and at the six corners of records/crossings.toml:
+
+| Crossing | Process | Temperature | vdd | Passives |
+|---|---|---|---|---|
+| slow | ss | −40 °C | 2.7 V | wcs |
+| ss_cold_3v6 | ss | −40 °C | 3.6 V | wcs |
+| ff_hot_2v7 | ff | 85 °C | 2.7 V | bcs |
+| ff_cold_3v6 | ff | −40 °C | 3.6 V | bcs |
+| ss_hot_2v7 | ss | 85 °C | 2.7 V | wcs |
+| ss_passives_bcs | ss | −40 °C | 2.7 V | bcs |
+| ff_passives_wcs | ff | 85 °C | 3.6 V | wcs |
+
+sha_line simulates the extracted sha (build/pex/sha.spice, Magic's extraction with its parallel fingers merged), and every other block is the schematic. The runs were made before the doubler's cascode replica went to 40 uA (start-up entry above), and the block benches were not rerun after it. The clkgen, lshift, bias, comparator and residue figures come from the target's run on the configuration of commit 49715a2, which included signoff/keipipe.toml whole. `--corner` replaces the corners of every row, so that configuration also put the supply-end rows' vdd sweep at each crossing, and the run was stopped in residue's sweep once all seven crossings had their figures. records/crossings.toml now repeats keipipe.toml's settings, benches and block rows instead. sha_line comes from `make crossings CROSSING_BENCHES=sha_line` on it, and a rerun of clkgen, lshift, bias and comparator on it gave the same figures in every printed digit. Residue was not rerun.
+
+Every row is met at every crossing. The figures below are non-overlap and on-time for clkgen, the worse edge's delay for lshift, the worst block and threshold lines for bias, the three stage-1 gains (d = −1, 0, +1) for residue, and line error, gain error and offset for sha_line.
+
+| Crossing | clkgen (ns) | lshift (ns) | bias (%) | residue | sha_line, extracted | Met |
+|---|---|---|---|---|---|---|
+| slow | 5.470, 42.575 | 2.160 | +0.118, +0.131 | 1.99984, 1.99860, 1.99954 | 0.0102 uA, −0.076%, −0.045 uA | yes |
+| ss_cold_3v6 | 4.960, 44.171 | 1.288 | +0.223, +0.302 | 2.00035, 1.99913, 2.00002 | 0.0098 uA, −0.028%, −0.076 uA | yes |
+| ff_hot_2v7 | 5.333, 43.600 | 1.411 | +0.163, +0.170 | 2.00089, 1.99877, 2.00017 | 0.0165 uA, −0.040%, −0.053 uA | yes |
+| ff_cold_3v6 | 3.496, 45.982 | 0.877 | +0.297, +0.430 | 2.00066, 1.99940, 2.00028 | 0.0079 uA, +0.005%, −0.055 uA | yes |
+| ss_hot_2v7 | 6.537, 41.743 | 2.117 | +0.123, +0.132 | 1.99992, 1.99774, 1.99929 | 0.0239 uA, −0.081%, −0.069 uA | yes |
+| ss_passives_bcs | 4.572, 43.392 | 2.160 | +0.132, +0.144 | 2.00006, 1.99872, 1.99964 | 0.0108 uA, −0.067%, −0.040 uA | yes |
+| ff_passives_wcs | 4.936, 44.522 | 1.039 | +0.259, +0.426 | 2.00107, 1.99920, 2.00051 | 0.0115 uA, −0.014%, −0.099 uA | yes |
+
+The comparator bench ran once at each crossing without mismatch, because its rows are sigma rows over samples. At every crossing stage 1's hi comparator tripped between +16.0 and +16.5 uA and its lo comparator between −16.0 and −16.5 uA, which is the bench's 0.5 uA step, and no decision chattered. These thresholds are those of corners without mismatch, so symmetry makes them good. Their mismatch figures are the sigma rows at tt (2.58 and 2.50 uA over 40 samples in the CI run).
+
+ss at 85 °C and 2.7 V is the worst crossing for three benches, and none of its figures is met with less margin than the clock generator's on-time, 41.74 ns against 40 ns. There the non-overlap is also the longest (6.54 ns), and the on stretch is what the 50 ns half period leaves after it and the slower edges. The middle residue segment (1.99774) and the S/H line error (0.0239 uA) are also lowest there, and both keep a wide margin. The offsets of sha_line are those of corners without mismatch as well (the settled schematic's DC mismatch run gives 0.85 uA sigma, above).
+
+The fanout and the flash have no block bench of their own. The shortest converter bench that holds them is static (the whole converter for a 4.6 us transient after a 3 us pseudo-transient, 13 to 14 minutes of CPU a run here), ahead of dynamic (7.4 us) and startup (9.2 us). We ran it by hand with `signoff sim signoff/keipipe.toml static -j 1`, first at the two hot crossings at 2.7 V, where the block benches showed the least margin, and then at the locked corners once it had missed there. Every run but one simulates the extracted sha, as keipipe.toml does.
+
+| Options of the run | Corner | INL (LSB) | Over-range return (codes) |
+|---|---|---|---|
+| `--corner fast --at vdd=2.7 --at vddd=1.08` | ff, 85 °C, 2.7 V | 1.07, missed | 2, missed |
+| `--corner slow --at temp=85` | ss, 85 °C, 2.7 V | 1.07, missed | 2, missed |
+| `--corner slow --at temp=85 --schematic` | ss, 85 °C, 2.7 V, schematic sha | 1.93, missed | 2, missed |
+| `--corner fast` | ff, 85 °C, 3.6 V | 1.07, missed | 2, missed |
+| `--corner tt` | tt, 27 °C, 3.3 V | 0.925 | 0 |
+| `--corner slow` | ss, −40 °C, 2.7 V | 0.925 | 0 |
+
+In every run the offset (−0.50 LSB) and gain error (−0.42%, +0.42% with the schematic sha) were met, as were the full-scale step, the code at 160 uA and the back end's decisions, and model_agreement gave no figure, as signoff/pending lists. The misses are not particular to the crossings. Their pattern is in the entry "Held samples disturbed by a full-scale step" above.
 
 ## Noise estimate
 
