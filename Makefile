@@ -53,10 +53,16 @@ noise: all
 layout-plot: build/gds/sha.gds
 	klayout -zz -r layout/plot.py -rd source=build/gds/sha.gds -rd target=doc/sha_layout.png
 
+# signoff/keipipe.toml gives sha_line, residue and static no sampled rows, so --samples would
+# run their corners without mismatch. records/mismatch.toml adds the sampled rows, and the
+# nominal tt run comes along with them.
 mismatch: all
-	-signoff sim signoff/keipipe.toml sha_line --samples 20 -j 3 --out build/mismatch/sha_line
-	-signoff sim signoff/keipipe.toml residue --samples 20 -j 3 --out build/mismatch/residue
-	-signoff sim signoff/keipipe.toml static --samples 5 -j 3 --out build/mismatch/static
+	-signoff sim records/mismatch.toml static --corner tt -j 3 --out build/mismatch/static
+	-signoff sim records/mismatch.toml sha_line --corner tt -j 3 --out build/mismatch/sha_line
+	-signoff sim records/mismatch.toml residue --corner tt -j 3 --out build/mismatch/residue
+	$(PYTHON) benches/mismatch.py static build/mismatch/static 5
+	$(PYTHON) benches/mismatch.py sha_line build/mismatch/sha_line 20
+	$(PYTHON) benches/mismatch.py residue build/mismatch/residue 20
 
 # A missed row stops signoff sim with an error, so the runs go on past it, and drift.py fails
 # if any sample gave no figure.
