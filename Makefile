@@ -64,12 +64,13 @@ mismatch: all
 	$(PYTHON) benches/mismatch.py sha_line build/mismatch/sha_line 20
 	$(PYTHON) benches/mismatch.py residue build/mismatch/residue 20
 
-# A missed row stops signoff sim with an error, so the runs go on past it, and drift.py fails
-# if any sample gave no figure.
+# A missed row stops signoff sim with an error, so the runs go on past it. mismatch.py lists a
+# sample that gave no figure with its cause, and drift.py then fails.
 drift: all
 	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --out build/drift/nominal
 	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=-40 --out build/drift/cold
 	-signoff sim signoff/keipipe.toml offset --samples 20 -j 3 --at temp=85 --out build/drift/hot
+	$(PYTHON) benches/mismatch.py drift build/drift/nominal build/drift/cold build/drift/hot 20
 	$(PYTHON) benches/drift.py build/drift/nominal build/drift/cold build/drift/hot
 
 wake: all

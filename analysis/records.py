@@ -98,3 +98,21 @@ def column(records, name, index=0):
             raise MeasurementError(f"sample {sample} prints {name} {len(figures[name])} times, not {index + 1}")
         picked[sample] = figures[name][index]
     return picked
+
+
+def temperature_drifts(nominal, cold, hot):
+    """Per-sample drift of a figure from the nominal temperature to each end, and its span.
+
+    Each argument maps sample numbers to the figure at one temperature. Only samples with a
+    figure at all three temperatures get a drift, and the others are returned apart.
+    """
+    complete = sorted(set(nominal) & set(cold) & set(hot))
+    if not complete:
+        raise MeasurementError("no sample has a figure at all three temperatures")
+    drifts = {}
+    for sample in complete:
+        values = (cold[sample], nominal[sample], hot[sample])
+        drifts[sample] = {"cold": cold[sample] - nominal[sample], "hot": hot[sample] - nominal[sample],
+                          "span": max(values) - min(values)}
+    incomplete = sorted((set(nominal) | set(cold) | set(hot)) - set(complete))
+    return drifts, incomplete

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from analysis.records import column, sample_records, spread  # noqa: E402
+from analysis.records import column, sample_records, spread, temperature_drifts  # noqa: E402
 from analysis.waves import print_figure  # noqa: E402
 
 # Columns of each bench: heading, figure, which of its printed values, ideal value
@@ -19,6 +19,7 @@ COLUMNS = {
                ("Offset (LSB)", "offset_lsb", 0, 0.0),
                ("Gain error (%)", "gain_error_pct", 0, 0.0)],
 }
+LSB_UA = 0.5
 SHORT = {"Gain, digit −1": "gain_low", "Gain, digit 0": "gain_middle", "Gain, digit +1": "gain_high"}
 
 
@@ -46,7 +47,42 @@ def main(bench, run, count):
         print_figure(f"{name}_worst", figures["worst"])
 
 
+def drift(nominal, cold, hot, count):
+    runs = {name: sample_records(run, "offset", count, ["offset_ua"])
+            for name, run in (("nominal", nominal), ("cold", cold), ("hot", hot))}
+    offsets = {name: column(records, "offset_ua") for name, records in runs.items()}
+    drifts, _ = temperature_drifts(offsets["nominal"], offsets["cold"], offsets["hot"])
+
+    print("| Sample | Offset at 27 °C (uA) | Drift to −40 °C (uA) | Drift to 85 °C (uA) | Span (LSB) |")
+    print("|---|---|---|---|---|")
+    for sample in range(1, count + 1):
+        if sample in drifts:
+            row = drifts[sample]
+            print(f"| {sample} | {offsets['nominal'][sample]:+.3f} | {row['cold']:+.3f} | {row['hot']:+.3f}"
+                  f" | {row['span'] / LSB_UA:.3f} |")
+        else:
+            causes = "; ".join(f"{name}: {records[sample]}" for name, records in runs.items()
+                               if isinstance(records[sample], str))
+            print(f"| {sample} | failed: {causes} | | | |")
+
+    print_figure("samples_with_drift", len(drifts))
+    print_figure("samples_without_drift", count - len(drifts))
+    for end in ("cold", "hot"):
+        figures = spread([row[end] for row in drifts.values()], 0.0)
+        print_figure(f"drift_{end}_mean_ua", figures["mean"])
+        print_figure(f"drift_{end}_sigma_ua", figures["sigma"])
+        print_figure(f"drift_{end}_worst_ua", figures["worst"])
+    worst = max(drifts, key=lambda sample: drifts[sample]["span"])
+    print_figure("span_worst_sample", worst)
+    print_figure("span_worst_ua", drifts[worst]["span"])
+    print_figure("span_worst_lsb", drifts[worst]["span"] / LSB_UA)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in COLUMNS or not sys.argv[3].isdigit():
-        sys.exit(f"usage: mismatch.py {{{','.join(COLUMNS)}}} RUN SAMPLES")
-    main(sys.argv[1], sys.argv[2], int(sys.argv[3]))
+    if len(sys.argv) == 6 and sys.argv[1] == "drift" and sys.argv[5].isdigit():
+        drift(*sys.argv[2:5], int(sys.argv[5]))
+    elif len(sys.argv) == 4 and sys.argv[1] in COLUMNS and sys.argv[3].isdigit():
+        main(sys.argv[1], sys.argv[2], int(sys.argv[3]))
+    else:
+        sys.exit(f"usage: mismatch.py {{{','.join(COLUMNS)}}} RUN SAMPLES\n"
+                 "       mismatch.py drift NOMINAL COLD HOT SAMPLES")

@@ -5,7 +5,7 @@ import pathlib
 import tempfile
 import unittest
 
-from analysis.records import column, printed_values, sample_records, spread
+from analysis.records import column, printed_values, sample_records, spread, temperature_drifts
 from analysis.waves import MeasurementError
 from benches import mismatch
 
@@ -112,6 +112,45 @@ class MismatchScript(unittest.TestCase):
         self.assertAlmostEqual(printed_values(text, "gain_low_sigma")[0], 0.0141421, places=6)
         self.assertAlmostEqual(printed_values(text, "gain_high_worst")[0], 2.03)
         self.assertAlmostEqual(printed_values(text, "gain_middle_sigma")[0], 0.0)
+
+
+class TemperatureDrifts(unittest.TestCase):
+    def test_known_answer_with_signs(self):
+        drifts, incomplete = temperature_drifts({1: 1.0, 2: -0.5, 3: 0.0}, {1: 0.5, 2: -0.5}, {2: 0.25, 1: 2.0})
+        self.assertEqual(drifts[1], {"cold": -0.5, "hot": 1.0, "span": 1.5})
+        self.assertEqual(drifts[2], {"cold": 0.0, "hot": 0.75, "span": 0.75})
+        self.assertEqual(incomplete, [3])
+
+    def test_span_holds_a_middle_extreme(self):
+        drifts, _ = temperature_drifts({1: -1.0}, {1: 0.5}, {1: 0.0})
+        self.assertEqual(drifts[1]["span"], 1.5)
+
+    def test_no_common_sample_fails(self):
+        with self.assertRaises(MeasurementError):
+            temperature_drifts({1: 1.0}, {2: 1.0}, {1: 1.0})
+
+
+class DriftScript(unittest.TestCase):
+    def test_drift_record(self):
+        with tempfile.TemporaryDirectory() as root:
+            runs = [pathlib.Path(root, name) for name in ("nominal", "cold", "hot")]
+            offsets = {"nominal": (1.0, -0.5, 0.2), "cold": (0.5, None, 0.1), "hot": (2.0, 0.25, 0.0)}
+            for run, name in zip(runs, offsets):
+                for sample, value in enumerate(offsets[name], start=1):
+                    files = ({"run.log": "Error: timestep too small\n"} if value is None
+                             else {"post.log": f"offset_ua = {value}\n"})
+                    write_sample(run, "offset", f"tt_sample_{sample}", files)
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                mismatch.drift(*runs, 3)
+        text = output.getvalue()
+        self.assertIn("| 2 | failed: cold: run.log: Error: timestep too small |", text)
+        self.assertEqual(printed_values(text, "samples_with_drift"), [2.0])
+        self.assertEqual(printed_values(text, "span_worst_sample"), [1.0])
+        self.assertAlmostEqual(printed_values(text, "span_worst_ua")[0], 1.5)
+        self.assertAlmostEqual(printed_values(text, "span_worst_lsb")[0], 3.0)
+        self.assertAlmostEqual(printed_values(text, "drift_cold_worst_ua")[0], -0.5)
+        self.assertAlmostEqual(printed_values(text, "drift_hot_mean_ua")[0], 0.4)
 
 
 if __name__ == "__main__":
