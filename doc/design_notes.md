@@ -103,15 +103,18 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 
 ## Noise estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's noise is an estimate from .noise (`make noise`, which runs `signoff sim records/noise.toml noise` at tt, slow and fast on the schematic). The circuit is held at the DC levels of each clock phase: in one, the sha and stage 2 track while stages 1 and 3 hold, and in the other the reverse. A holding block keeps its gates at its input through a noiseless 1 uS path, so that the operating point exists, and its held charge adds nothing above 1 kHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's noise is an estimate from .noise (`make noise`, which runs `signoff sim records/noise.toml noise` at tt, slow and fast). records/noise.toml lists no extracted sha, so the sha is the schematic's: the bench splits the held nodes at the switches by their instance names, which the extraction renumbers. The circuit is held at the DC levels of each clock phase: in one, the sha and stage 2 track while stages 1 and 3 hold, and in the other the reverse. A holding block keeps its gates at its input through a noiseless 1 uS path, so that the operating point exists, and its held charge adds nothing above 1 kHz. The bench builds the front end as cells/keipipe.spice does, with the stage ports of cells/stage.spice, two sink units in stage 1 and eight in stages 2 and 3, and the shared DAC line from the bias cell's dac port to every stage's bdac. Stage 3 is loaded by a next stage's input diodes.
 
 The charge on a held node can change only through its switches. The bench splits each held node at its switches, joins the parts with a 0 V source and integrates that source's current onto 1 F, so the integrated noise of that node (1 kHz to 20 GHz, every noise source of the kit's models, flicker included) is the rms charge that the sample keeps. The held current is that charge over the held capacitance (the switch current per volt at 1 MHz) times the gm of the pair behind it. The sha's held current is referred to the input at a gain of one, stage k's at 2^(k−1), and stages 4 to 6 take stage 3's figure at their own gains.
 
+The final netlist gives the figures below (`signoff sim records/noise.toml noise --corner tt,slow,fast -j 2 --out build/noise`, schematic). The tt total of 0.146 uA rms is the figure that the real-number model's input-referred noise must reproduce.
+
 | Corner | sha | stage 1 | stage 2 | stages 3 to 6 | total (uA rms) |
 |---|---|---|---|---|---|
-| tt | 0.120 | 0.075 | 0.057 | 0.040 | 0.158 |
-| slow | 0.116 | 0.069 | 0.052 | 0.039 | 0.150 |
-| fast | 0.120 | 0.075 | 0.055 | 0.038 | 0.156 |
+| tt | 0.120 | 0.056 | 0.052 | 0.031 | 0.146 |
+| slow | 0.116 | 0.052 | 0.045 | 0.028 | 0.137 |
+| fast | 0.120 | 0.055 | 0.052 | 0.031 | 0.145 |
 
-By hand at tt, the sha's switches leave kT/C on 4.45 pF a side, which the 2.29 mS V-I pair turns into 0.099 uA, and the I-V pair and the loads (about 0.6 mS) add γkT(gm + gm_load)/(gm C) on the 19.5 pF input node in tracking, 0.044 uA with γ = 0.7. Together that is 0.108 uA, 10% below the bench's 0.120 uA. The rest is the gate resistance and induced gate noise of the V-I pair, which the hand estimate leaves out.
+The allocation of 0.125 uA rms at tt is not met: the estimate is 0.146 uA, 17% above it. The sha alone takes 0.120 uA, and its held charge is close to the limit that the input's settling after a full-scale step sets (sha entry above). Since the settled sha's run, before the sinks were split and the DAC line shared, the stages fell from 0.075, 0.057 and 0.040 uA (stage 1, stage 2 and the later stages) to 0.056, 0.052 and 0.031 uA, and the total from 0.158 to 0.146 uA. The bench did not separate the two changes.
 
+By hand at tt, the sha's switches leave kT/C on the 4.45 pF that the bench reads on each held gate, which the 2.29 mS V-I pair turns into 0.099 uA. The I-V pair (2.29 mS) and the loads (0.59 mS, operating point of the same deck in tracking) add γkT(gm + gm_load)/(gm C) on the 19.5 pF input node, 0.044 uA with γ = 0.7. The 19.5 pF is the earlier hand check's figure and was not measured again, because a single-ended AC probe of the input node also drives the common-mode loop and reads 5.8 pF. Together that is 0.108 uA, 10% below the bench's 0.120 uA. The rest is the gate resistance and induced gate noise of the V-I pair, which the hand estimate leaves out.
