@@ -37,13 +37,13 @@ def main(bench, run, count):
     print("|---" * (len(columns) + 1) + "|")
     for sample, figures in records.items():
         if isinstance(figures, str):
-            print(f"| {sample} | failed: {figures} |" + " |" * (len(columns) - 1))
+            print(f"| {sample} | no figure: {figures} |" + " |" * (len(columns) - 1))
         else:
             print(f"| {sample} | " + " | ".join(f"{value[sample]:+.5g}" for value in values) + " |")
 
     failed = [sample for sample, figures in records.items() if isinstance(figures, str)]
     print_figure("samples_finished", count - len(failed))
-    print_figure("samples_failed", len(failed))
+    print_figure("samples_without_figure", len(failed))
     for (heading, figure, index, ideal), value in zip(columns, values):
         name = SHORT.get(heading, figure)
         figures = spread(list(value.values()), ideal)
@@ -68,7 +68,7 @@ def drift(nominal, cold, hot, count):
         else:
             causes = "; ".join(f"{name}: {records[sample]}" for name, records in runs.items()
                                if isinstance(records[sample], str))
-            print(f"| {sample} | failed: {causes} | | | |")
+            print(f"| {sample} | no figure: {causes} | | | |")
 
     print_figure("samples_with_drift", len(drifts))
     print_figure("samples_without_drift", count - len(drifts))

@@ -106,8 +106,8 @@ class MismatchScript(unittest.TestCase):
             with contextlib.redirect_stdout(output):
                 mismatch.main("residue", run, 3)
         text = output.getvalue()
-        self.assertIn("| 3 | failed: run.log: Error: no such vector |", text)
-        self.assertEqual(printed_values(text, "samples_failed"), [1.0])
+        self.assertIn("| 3 | no figure: run.log: Error: no such vector |", text)
+        self.assertEqual(printed_values(text, "samples_without_figure"), [1.0])
         self.assertAlmostEqual(printed_values(text, "gain_low_mean")[0], 1.98)
         self.assertAlmostEqual(printed_values(text, "gain_low_sigma")[0], 0.0141421, places=6)
         self.assertAlmostEqual(printed_values(text, "gain_high_worst")[0], 2.03)
@@ -144,7 +144,7 @@ class DriftScript(unittest.TestCase):
             with contextlib.redirect_stdout(output):
                 mismatch.drift(*runs, 3)
         text = output.getvalue()
-        self.assertIn("| 2 | failed: cold: run.log: Error: timestep too small |", text)
+        self.assertIn("| 2 | no figure: cold: run.log: Error: timestep too small |", text)
         self.assertEqual(printed_values(text, "samples_with_drift"), [2.0])
         self.assertEqual(printed_values(text, "span_worst_sample"), [1.0])
         self.assertAlmostEqual(printed_values(text, "span_worst_ua")[0], 1.5)
