@@ -118,3 +118,87 @@ The final netlist gives the figures below (`signoff sim records/noise.toml noise
 The allocation of 0.125 uA rms at tt is not met: the estimate is 0.146 uA, 17% above it. The sha alone takes 0.120 uA, and its held charge is close to the limit that the input's settling after a full-scale step sets (sha entry above). Since the settled sha's run, before the sinks were split and the DAC line shared, the stages fell from 0.075, 0.057 and 0.040 uA (stage 1, stage 2 and the later stages) to 0.056, 0.052 and 0.031 uA, and the total from 0.158 to 0.146 uA. The bench did not separate the two changes.
 
 By hand at tt, the sha's switches leave kT/C on the 4.45 pF that the bench reads on each held gate, which the 2.29 mS V-I pair turns into 0.099 uA. The I-V pair (2.29 mS) and the loads (0.59 mS, operating point of the same deck in tracking) add γkT(gm + gm_load)/(gm C) on the 19.5 pF input node, 0.044 uA with γ = 0.7. The 19.5 pF is the earlier hand check's figure and was not measured again, because a single-ended AC probe of the input node also drives the common-mode loop and reads 5.8 pF. Together that is 0.108 uA, 10% below the bench's 0.120 uA. The rest is the gate resistance and induced gate noise of the V-I pair, which the hand estimate leaves out.
+
+## Mismatch and drift records
+
+These runs take fixed-seed mismatch samples at tt, outside CI. signoff/keipipe.toml gives sha_line, residue and static no sampled rows, so `--samples` would run their corners without mismatch. records/mismatch.toml adds sampled rows for them, each holding every sample to the specification's own limit, and its run also makes the nominal tt run. The drift runs use the offset bench of signoff/keipipe.toml. Every run simulates the extracted sha (build/pex/sha.spice, with its fingers merged) and the schematics of the other cells. `benches/mismatch.py` reads each sample's figures from the run folder, and lists a sample that gave no figure with its cause. The runs were made with `-j 2` instead of the Makefile's `-j 3`, which changes nothing but the order in which the samples ran. The 20 samples of sha_line were not run, because the runs above filled the time and cores available, so the sha's own line, gain and offset under mismatch are not recorded here.
+
+### Whole converter
+
+Five samples of static (`signoff sim records/mismatch.toml static --corner tt -j 2 --out build/mismatch/static`, then `benches/mismatch.py static build/mismatch/static 5`) all ran. The nominal run in the same folder gives an INL of 0.925 LSB, an offset of −0.498 LSB and a gain error of −0.417%.
+
+| Sample | INL (LSB) | Offset (LSB) | Gain error (%) |
+|---|---|---|---|
+| 1 | 0.850 | +4.008 | −1.667 |
+| 2 | 0.863 | −0.506 | +1.250 |
+| 3 | 0.929 | −2.502 | +0.417 |
+| 4 | 1.000 | +7.004 | −0.833 |
+| 5 | 0.775 | +1.506 | −1.250 |
+
+Samples 1 and 4 miss the specification's untrimmed offset of ±4 LSB, and sample 4 meets the 1 LSB INL limit with nothing to spare. Every gain error is within ±2%. The gain error moves in steps of 0.417%, because the endpoint line runs through whole codes about 240 codes apart. Over the five samples the offset has a mean of +1.90 LSB and a sigma of 3.74 LSB, and the INL a mean of 0.883 LSB and a sigma of 0.085 LSB.
+
+The offset bench's samples carry the same mismatch draws in the sha and stages 1 and 2, and they predict these offsets within 0.6 LSB. Sample 4 reads +3.50 uA (7.00 LSB) there and sample 1 +1.73 uA (3.46 LSB), so the converter's offset is mostly the front end's.
+
+### Offset of the sha and stages 1 and 2
+
+The 20 samples of the offset bench at 27 °C (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --out build/drift/nominal`, then `benches/mismatch.py offset build/drift/nominal 20`) give an input-referred offset sigma of 1.88 uA (3.76 LSB) with a mean of +0.02 uA. Of that, the sha contributes 1.39 uA and stages 1 and 2 0.84 uA. The step sigma is 0.076 uA at +16 uA and 0.082 uA at −16 uA. The offset_sigma row (2 uA) is met and the 1.5 uA aim is not. Five of the 20 samples lie outside ±2 uA, which is the specification's ±4 LSB untrimmed offset: sample 4 (+3.50 uA), 8 (−3.06 uA), 12 (+2.35 uA), 13 (−2.33 uA) and 18 (+3.91 uA). The locked static_offset row, judged without mismatch, cannot see this.
+
+The sha's share was 0.89 uA in the earlier record of this bench (schematic sha, with the split sinks and the shared DAC line), and the stages' 0.88 uA. The stages' share is unchanged and the sha's is now 1.39 uA on the extracted sha. With 20 samples each, a ratio of 1.56 between two sigmas arises by chance in about 6% of pairs of runs with equal sigmas, so the rise is probably real. These runs do not separate the extraction and merged fingers from the simulator settings merged since, and a run of the same bench with `--schematic` would. Half of the 20 samples put more than 1 uA of offset on the sha, the specification's limit for the sha alone. That figure is the offset bench's split, not sha_line's best-fit offset.
+
+### Stage-1 gain
+
+The residue bench ran 20 samples (`signoff sim records/mismatch.toml residue --corner tt -j 2 --out build/mismatch/residue`, then `benches/mismatch.py residue build/mismatch/residue 20`). The nominal run in the same folder gives 2.00075, 1.99916 and 2.00027 for the segments of digit −1, 0 and +1.
+
+| Sample | Gain, digit −1 | Gain, digit 0 | Gain, digit +1 |
+|---|---|---|---|
+| 1 | 1.9992 | 1.9984 | 1.9998 |
+| 2 | 1.9965 | 1.9945 | 1.9951 |
+| 3 | 1.9981 | 1.9953 | 1.9951 |
+| 4 | 2.0011 | 1.9989 | 1.9993 |
+| 5 | 1.9992 | 1.9958 | 1.9947 |
+| 6 | 2.0069 | 2.0053 | 2.0063 |
+| 7 | 2.0030 | 1.9999 | 2.0003 |
+| 8 | 1.9945 | 1.9928 | 1.9945 |
+| 9 | 2.0009 | 1.9996 | 2.0012 |
+| 10 | 2.0078 | 2.0063 | 2.0071 |
+| 11 | 1.9931 | 1.9908 | 1.9904 |
+| 12 | 2.0114 | 2.0114 | 2.0146 |
+| 13 | 2.0047 | 2.0030 | 2.0046 |
+| 14 | 2.0070 | 2.0045 | 2.0046 |
+| 15 | 2.0039 | 2.0034 | 2.0057 |
+| 16 | 2.0034 | 2.0006 | 2.0010 |
+| 17 | 1.9991 | 1.9983 | 2.0000 |
+| 18 | 1.9982 | 1.9963 | 1.9972 |
+| 19 | 1.9957 | 1.9953 | 1.9979 |
+| 20 | 2.0111 | 2.0095 | 2.0102 |
+
+All 20 samples gave a figure. The gain sigma is 0.0053, 0.0055 and 0.0060 (0.26 to 0.30%) in the three segments, with means of 2.0017, 2.0000 and 2.0010. The three segments of a sample lie within 0.23% of each other, so most of the error is a ratio common to the segments, such as the V-I copy or the output mirror. Two samples miss the residue_gain limit of 1.99 to 2.01: sample 12 in every segment (2.0114, 2.0114 and 2.0146) and sample 20 in the outer segments (2.0111 and 2.0102). The locked residue_gain row is judged without mismatch and cannot see this.
+
+### Offset drift over temperature
+
+The offset bench ran the same 20 samples at −40 °C and 85 °C (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --at temp=-40 --out build/drift/cold`, the same with `temp=85` into build/drift/hot, then `benches/mismatch.py drift build/drift/nominal build/drift/cold build/drift/hot 20` and `benches/drift.py` on the same folders). Every sample gave a figure at all three temperatures. The automatic power control sees this drift as a drift of the photocurrent that it regulates.
+
+| Sample | Offset at 27 °C (uA) | Drift to −40 °C (uA) | Drift to 85 °C (uA) | Span (LSB) |
+|---|---|---|---|---|
+| 1 | +1.728 | +0.174 | −0.149 | 0.647 |
+| 2 | −0.441 | −0.147 | +0.132 | 0.558 |
+| 3 | −0.949 | −0.034 | +0.054 | 0.175 |
+| 4 | +3.500 | +0.403 | −0.319 | 1.444 |
+| 5 | +0.952 | +0.073 | −0.048 | 0.242 |
+| 6 | +0.529 | −0.033 | +0.025 | 0.117 |
+| 7 | +0.149 | +0.038 | −0.033 | 0.141 |
+| 8 | −3.061 | −0.310 | +0.257 | 1.133 |
+| 9 | +0.393 | −0.008 | +0.015 | 0.045 |
+| 10 | −0.632 | −0.034 | +0.053 | 0.174 |
+| 11 | −1.704 | −0.141 | +0.112 | 0.506 |
+| 12 | +2.348 | +0.091 | −0.052 | 0.287 |
+| 13 | −2.327 | −0.176 | +0.154 | 0.659 |
+| 14 | +0.961 | +0.184 | −0.152 | 0.672 |
+| 15 | −1.930 | −0.258 | +0.212 | 0.939 |
+| 16 | −1.219 | −0.173 | +0.156 | 0.658 |
+| 17 | −1.947 | −0.199 | +0.170 | 0.738 |
+| 18 | +3.912 | +0.367 | −0.264 | 1.262 |
+| 19 | +0.679 | +0.085 | −0.053 | 0.277 |
+| 20 | −0.493 | −0.163 | +0.151 | 0.629 |
+
+The span is the largest minus the smallest of a sample's three offsets. The drift to −40 °C has a sigma of 0.194 uA (mean −0.013 uA) and the drift to 85 °C 0.156 uA (mean +0.021 uA). The worst sample is sample 4, whose offset moves by 0.722 uA (1.44 LSB) over the range, about 1.1% of a 64 uA set point. The drift mostly follows the sign of the offset, which grows at −40 °C and shrinks at 85 °C: the offset sigma is 2.07 uA at −40 °C, 1.88 uA at 27 °C and 1.74 uA at 85 °C. At −40 °C it is therefore above the 2 uA of the offset_sigma row, which is judged at 27 °C alone.
