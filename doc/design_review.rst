@@ -197,7 +197,8 @@ and a part named there is not built yet.
        leaves the model under 2 dB of SINAD margin.
      - serious
      - The sha's hold capacitance went to about 4.45 pF a side with stronger pairs and longer output
-       mirrors. The settling of the input after a full-scale step limits the hold capacitance.
+       mirrors. The settling of the input after a full-scale step limits the hold capacitance. The
+       estimate is now 0.146 uA rms at tt, and the aim of 0.125 uA is not reached.
      - make noise (records/noise.toml); doc/design_notes.md, noise estimate
    * - 25
      - The static deck at slow, started at code 0's centre, stopped at 114 ns with the time step
