@@ -40,7 +40,7 @@ def main(folder, output):
     axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("dBFS")
     axes.set_ylim(-90, 5)
-    axes.set_title(f"64 samples, {CYCLES} cycles, SINAD {sinad_db(codes, CYCLES):.1f} dB (schematic, tt)")
+    axes.set_title(f"64 samples, {CYCLES} cycles, SINAD {sinad_db(codes, CYCLES):.1f} dB (extracted sha, tt)")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

@@ -15,36 +15,38 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-The S/H rows come from the drawn sha: the netlist that Magic extracts from its layout (capacitance only), simulated in ngspice by `signoff run signoff/sha.toml`. Every other figure comes from the schematic (hand-written SPICE of every block, kit models, estimated wire loads), with the correction logic co-simulated in Icarus. None comes from the model, which does not exist yet. The run is named in each row: `signoff sim signoff/keipipe.toml BENCH --corner CORNER`, or `signoff run signoff/keipipe.toml` for the whole table.
+Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. Unless a row says otherwise, the figures come from the CI run of `.ci/run` on a clean clone of the commit that added this table (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale, extracted | at most 0.25 uA | 0.0140 uA | fast |
-| S/H gain error, extracted | within ±1% | −0.074% | slow |
-| S/H offset, extracted | within ±1 uA | −0.061 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | not yet run on the settled sha | tt |
-| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9982 | slow |
-| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9982 | slow |
-| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9982 | tt, 2.7 V |
-| Comparator offset sigma (+16 uA threshold) | at most 3 uA | 2.58 uA | tt, 40 mismatch samples |
-| Comparator offset sigma (−16 uA threshold) | at most 3 uA | 2.50 uA | tt, 40 mismatch samples |
-| Phase margin of every common-mode loop | at least 60° | 62.1° | slow, stage 1's doubler in hold |
-| INL, sixteen static points | at most 1 LSB | 1 LSB (code 230's centre read 229 one period after its step) | fast (0 at tt and slow) |
-| Untrimmed offset / gain error | ±4 LSB / ±2% | 0 LSB / 0% | tt, slow, fast |
+| S/H line error over full scale | at most 0.25 uA | 0.0145 uA | fast |
+| S/H gain error | within ±1% | −0.076% | slow |
+| S/H offset, at corners without mismatch | within ±1 uA | −0.063 uA | tt |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0110 uA | tt, 2.7 V |
+| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9986 | slow |
+| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9986 | slow |
+| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9986 | tt, 2.7 V |
+| Comparator offset sigma (+16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.78 uA | tt, 40 mismatch samples |
+| Comparator offset sigma (−16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.83 uA | tt, 40 mismatch samples |
+| Phase margin of every common-mode loop | at least 60° | 68.1° | fast, the sha in hold at 128 uA |
+| INL, sixteen static points | at most 1 LSB | **1.07 LSB, missed** | fast (0.925 at tt and slow) |
+| Untrimmed offset / gain error, at corners without mismatch | ±4 LSB / ±2% | −0.50 LSB / −0.42% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
 | Code one period after a full-scale step, against the code eight periods later | within 1 code | 0 | tt, slow, fast |
-| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 1 | fast (0 at tt and slow) |
-| SINAD near 1 MHz on transistors | at least 45 dB | 49.04 dB | tt |
-| Power while converting | at most 37 mW | 32.76 mW | tt, 3.3 V |
-| Periods from power-up until the codes stay within one code | at most 10 | @SU@ | @SU_WHERE@ |
-| Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | @RS@ | @RS_WHERE@ |
+| Code at 160 uA / error after its return | 255 / within 1 code | 255 / **2, missed** | fast (0 at tt and slow) |
+| SINAD near 1 MHz on transistors | at least 45 dB | 49.33 dB | tt |
+| Power while converting | at most 37 mW | 34.74 mW | tt, 3.3 V |
+| Periods from power-up until the codes stay within one code | at most 10 | 8.57 | slow (7.57 at tt and fast) |
+| Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | 0.5 | tt, slow, fast |
+| Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.88 uA (aim missed) | tt, 20 mismatch samples |
+| DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | 0.076 and 0.074 uA | tt, 20 mismatch samples |
 | Non-overlap of the phases | at least 2 ns | 4.03 ns | fast |
 | Shortest stretch with a phase's switches on | at least 40 ns | 42.6 ns | slow |
 | Level-shifter delay | at most 5 ns | 2.16 ns | slow |
 | Block bias lines against 10 uA | within ±1% | +0.32% | fast |
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 
-The three extracted S/H rows come from `signoff run signoff/sha.toml -j 2` on the settled sha (SIGNOFF PASS: zero DRC errors, LVS match, the planted layout fault caught), whose table is build/signoff/sha/spec/table.md. At tt, slow and fast the line error is 0.0104, 0.0105 and 0.0140 uA, the gain error −0.011, −0.074 and +0.035%, and the offset −0.061, −0.045 and −0.060 uA. The offset is that of corners without mismatch, so symmetry makes it small. No mismatch run of the extracted sha has been made; the settled schematic's DC mismatch run gives an offset sigma of 0.85 uA (doc/design_notes.md). On the first-cut sha, extracted, the supply-end runs in keipipe.toml gave 0.0071 uA at 2.7 V and 0.0044 uA at 3.6 V; they have not been run on the settled sha. All other figures come from the CI run of `signoff run signoff/keipipe.toml` on a clean clone (2026-12-21, the commit that added `.option noopalter`), on the schematic; its full table is build/signoff/keipipe/spec/table.md. keipipe.toml now simulates the extracted sha in every bench, and those benches have not been run on it yet. The model, logic-bench and flow rows are not measured yet and stand in signoff/pending.
+The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: static INL and the first code after the over-range return at fast, where an input step during the hold reaches the sha's held gates through its shared bias lines; the shared DAC line's slow settling after power-up; and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, cases 26 and 28, and doc/design_notes.md).
 
 ![Layout of the sha](doc/sha_layout.png)
 
@@ -52,7 +54,7 @@ The sha's layout (221 by 441 um) is drawn by layout/sha.tcl, and the picture is 
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
-The spectrum comes from `make sim` (the dynamic bench at tt, schematic): 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.0 dB.
+The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.3 dB.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -73,15 +75,22 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-The first cut's CI run took 2868 s of wall time on 8 cores (`.ci/run`, which prints it), and its longest single run, the dynamic bench at tt, 1716 s of CPU. signoff starts the runs in the order of the rows, eight at a time. CPU time of one run of each bench, from ngspice's rusage (analysis time) in the runs behind the table above, on this 8-core machine while it carried two or three other simulations:
+`.ci/run` took 3541 s of wall time on 8 cores for the run behind the table above, against 2868 s for the first cut and the 30 minutes aimed at, so the CI time is not met (signoff/pending). It runs the two sign-off configurations side by side. The wall time of each run, from its start to its end within that CI run, with one ngspice process a core or slightly more:
 
-| Bench | Runs in CI | CPU time a run | Circuit and record |
-|---|---|---|---|
-@CPU_ROWS@
+| Bench | Runs in CI | Wall time a run (s) |
+|---|---|---|
+| comparator | 40 | 115 to 164 |
+| offset | 20 | 273 to 316 |
+| startup | 3 | 1351 to 1409 |
+| static | 3 | 1048 to 1063 |
+| residue | 5 | 459 to 667 |
+| sha_line (keipipe.toml) | 5 | 297 to 452 |
+| sha_line (sha.toml) | 3 | 411 to 461 |
+| dynamic | 1 | 1607 |
+| stability | 3 | 194 to 317 |
+| clkgen, lshift, bias | 3 each | 1 to 33 |
 
-Together that is about @TOTAL@ s of CPU in keipipe.toml, about @WALL@ s of wall time on 8 cores before the fault runs, the drawn sha's configuration and `make test`. The dynamic run, the longest, stays above the 20 minutes aimed at (doc/design_notes.md).
-
-signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners on the extracted sha: `/usr/bin/time -v signoff run signoff/sha.toml -j 2` on the settled sha took 5266 s of user CPU time and 58 minutes of wall time, beside other jobs. Magic extracts one transistor a finger (969 in the settled sha, against 46 MOS instances in its schematic), so its sha_line runs take longer than the schematic's, and the converter's benches, which now hold the extracted sha, will take longer than the times above. Their new times are not measured yet.
+Together the runs take about 27,500 s, so 8 cores need at least 3440 s for them whatever the order. The longest single run is the dynamic bench at tt, 1607 s, above the 20 minutes aimed at, and each start-up run takes about 1400 s. The offset bench's 20 samples and the start-up bench, both new in this round, add about 10,000 s to CI. The block benches end the measured block in its next stage's input diodes instead of holding whole stages, and the stability bench feeds the copies into the comparators' input diodes, which moved no figure by more than 0.0001 uA or 0.001% (doc/design_notes.md, run time entry).
 
 ## Repository
 
@@ -93,5 +102,6 @@ signoff/sha.toml adds DRC, LVS, the layout fault and sha_line at three corners o
 | benches/ | ngspice decks, one per bench, with the post scripts that turn their records into figures, and the loads shared by the decks (stage_load, clock_load, bias_load) |
 | analysis/ | Measurement code: lines, code statistics, SINAD, loop gain, waveform reading |
 | tests/ | Tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+| records/ | Configurations of the recorded runs outside CI: noise (`make noise`), mismatch and drift (`make mismatch`, `make drift`) and the crossings (`make crossings`), whose figures are in doc/design_notes.md |
 | signoff/ | The sign-off configurations (keipipe.toml for the converter, sha.toml for the drawn sha), their locked limits and the pending list |
 | doc/ | Design notes, design review and block interfaces; spectrum.png is generated by benches/spectrum_plot.py from the `make sim` run, sha_layout.png by layout/plot.py |
