@@ -55,7 +55,8 @@ layout-plot: build/gds/sha.gds
 
 # signoff/keipipe.toml gives sha_line, residue and static no sampled rows, so --samples would
 # run their corners without mismatch. records/mismatch.toml adds the sampled rows, and the
-# nominal tt run comes along with them.
+# nominal tt run comes along with them. A missed row stops signoff sim with an error, so the
+# runs go on past it, and mismatch.py fails after its table if a sample gave no figure.
 mismatch: all
 	-signoff sim records/mismatch.toml static --corner tt -j 3 --out build/mismatch/static
 	-signoff sim records/mismatch.toml sha_line --corner tt -j 3 --out build/mismatch/sha_line

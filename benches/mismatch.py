@@ -50,6 +50,8 @@ def main(bench, run, count):
         print_figure(f"{name}_mean", figures["mean"])
         print_figure(f"{name}_sigma", figures["sigma"])
         print_figure(f"{name}_worst", figures["worst"])
+    if failed:
+        sys.exit(f"{len(failed)} of {count} samples gave no figure")
 
 
 def drift(nominal, cold, hot, count):

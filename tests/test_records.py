@@ -103,8 +103,9 @@ class MismatchScript(unittest.TestCase):
             write_sample(run, "residue", "tt_sample_2", {"post.log": "gain = 1.97\ngain = 2.0\ngain = 2.03\n"})
             write_sample(run, "residue", "tt_sample_3", {"run.log": "Error: no such vector\n"})
             output = io.StringIO()
-            with contextlib.redirect_stdout(output):
+            with contextlib.redirect_stdout(output), self.assertRaises(SystemExit) as stop:
                 mismatch.main("residue", run, 3)
+        self.assertEqual(str(stop.exception), "1 of 3 samples gave no figure")
         text = output.getvalue()
         self.assertIn("| 3 | no figure: run.log: Error: no such vector |", text)
         self.assertEqual(printed_values(text, "samples_without_figure"), [1.0])
