@@ -170,7 +170,7 @@ By hand at tt, the sha's switches leave kT/C on the 4.45 pF that the bench reads
 
 ## Mismatch and drift records
 
-These runs take fixed-seed mismatch samples at tt, outside CI. signoff/keipipe.toml gives sha_line, residue and static no sampled rows, so `--samples` would run their corners without mismatch. records/mismatch.toml adds sampled rows for them, each holding every sample to the specification's own limit, and its run also makes the nominal tt run. The drift runs use the offset bench of signoff/keipipe.toml. Every run simulates the extracted sha (build/pex/sha.spice, with its fingers merged) and the schematics of the other cells. `benches/mismatch.py` reads each sample's figures from the run folder, and lists a sample that gave no figure with its cause. The runs were made with `-j 2` instead of the Makefile's `-j 3`, which changes nothing but the order in which the samples ran. The 20 samples of sha_line were not run, because the runs above filled the time and cores available, so the sha's own line, gain and offset under mismatch are not recorded here.
+These runs take fixed-seed mismatch samples at tt, outside CI. signoff/keipipe.toml gives sha_line, residue and static no sampled rows, so `--samples` would run their corners without mismatch. records/mismatch.toml adds sampled rows for them, each holding every sample to the specification's own limit, and its run also makes the nominal tt run. The drift runs use the offset bench of signoff/keipipe.toml. Every run simulates the extracted sha (build/pex/sha.spice, with its fingers merged) and the schematics of the other cells. `benches/mismatch.py` reads each sample's figures from the run folder, and lists a sample that gave no figure with its cause. The runs were made with `-j 2` instead of the Makefile's `-j 3`, which changes nothing but the order in which the samples ran. The sha_line record was made later, on commit ce4bfdf, with `-j 1`.
 
 ### Whole converter
 
@@ -193,6 +193,35 @@ The offset bench's samples carry the same mismatch draws in the sha and stages 1
 The 20 samples of the offset bench at 27 °C (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --out build/drift/nominal`, then `benches/mismatch.py offset build/drift/nominal 20`) give an input-referred offset sigma of 1.88 uA (3.76 LSB) with a mean of +0.02 uA. Of that, the sha contributes 1.39 uA and stages 1 and 2 0.84 uA. The step sigma is 0.076 uA at +16 uA and 0.082 uA at −16 uA. The offset_sigma row (2 uA) is met and the 1.5 uA aim is not. Five of the 20 samples lie outside ±2 uA, which is the specification's ±4 LSB untrimmed offset: sample 4 (+3.50 uA), 8 (−3.06 uA), 12 (+2.35 uA), 13 (−2.33 uA) and 18 (+3.91 uA). The locked static_offset row, judged without mismatch, cannot see this.
 
 The sha's share was 0.89 uA in the earlier record of this bench (schematic sha, with the split sinks and the shared DAC line), and the stages' 0.88 uA. The stages' share is unchanged and the sha's is now 1.39 uA on the extracted sha. With 20 samples each, a ratio of 1.56 between two sigmas arises by chance in about 6% of pairs of runs with equal sigmas, so the rise is probably real. These runs do not separate the extraction and merged fingers from the simulator settings merged since, and a run of the same bench with `--schematic` would. Half of the 20 samples put more than 1 uA of offset on the sha, the specification's limit for the sha alone. That figure is the offset bench's split, not sha_line's best-fit offset.
+
+### Sample-and-hold alone
+
+The sha_line bench ran 20 samples on commit ce4bfdf (`signoff sim records/mismatch.toml sha_line --corner tt -j 1 --out build/mismatch/sha_line`, then `benches/mismatch.py sha_line build/mismatch/sha_line 20`). Every sample gave a figure. The nominal run in the same folder gives a line error of 0.0109 uA, a gain error of −0.023% and an offset of −0.063 uA.
+
+| Sample | Line error (uA) | Gain error (%) | Offset (uA) |
+|---|---|---|---|
+| 1 | 0.0260 | −0.402 | +1.382 |
+| 2 | 0.0382 | −0.086 | −1.394 |
+| 3 | 0.0230 | −0.337 | −0.787 |
+| 4 | 0.0550 | −0.195 | +2.161 |
+| 5 | 0.0159 | −0.168 | −0.294 |
+| 6 | 0.0195 | −0.007 | +0.333 |
+| 7 | 0.0169 | +0.357 | −0.795 |
+| 8 | 0.0415 | +0.219 | −2.132 |
+| 9 | 0.0228 | −0.566 | −0.041 |
+| 10 | 0.0070 | +0.718 | −0.991 |
+| 11 | 0.0317 | +0.183 | −1.317 |
+| 12 | 0.0541 | −0.025 | +2.023 |
+| 13 | 0.0353 | +0.149 | −2.138 |
+| 14 | 0.0240 | +0.146 | +0.481 |
+| 15 | 0.0411 | +0.728 | −2.026 |
+| 16 | 0.0265 | +0.268 | −0.939 |
+| 17 | 0.0082 | +0.049 | −0.142 |
+| 18 | 0.0452 | −0.631 | +1.953 |
+| 19 | 0.0368 | +0.211 | +1.175 |
+| 20 | 0.0262 | −0.126 | −0.902 |
+
+The offset sigma is 1.38 uA with a mean of −0.22 uA, the gain error sigma 0.36% (worst +0.73%) and the worst line error 0.055 uA. Every sample meets the line error limit of 0.25 uA and the gain error limit of ±1%. Ten of the 20 samples lie outside the S/H offset limit of ±1 uA, which the locked sha_offset row judges without mismatch. The offset sigma agrees with the sha's 1.39 uA share in the offset bench above, and the five samples that lie outside ±2 uA there (4, 8, 12, 13 and 18) each carry a sha offset of at least 1.95 uA here, with the same sign.
 
 ### Stage-1 gain
 
