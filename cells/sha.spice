@@ -5,10 +5,13 @@
 XMbias ibias ibias vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XMsinkp vbp ibias vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XMsinkc vcasp ibias vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* Sits on the filtered tail gate, so that the held side's PMOS cascode line misses the input's kicks
+XMsinkch vcasph biasvi vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 * 10/2 sources for 10 uA at 0.3 V saturation voltage
 XMbp vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsrcref vref vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsrccas vcasn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMsrccash vcasnh vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * CM REFERENCE
 * Replica of four I-V fingers at their current density, on 46 kOhm so that the tails sit near 0.46 V
@@ -20,20 +23,32 @@ XCref1 vref vss cap_cmim w=25.79u l=25.79u
 XCref2 vref vss cap_cmim w=25.79u l=25.79u
 
 * NMOS CASCODE BIAS
-* Replica of two cascode fingers on 75 kOhm, for pair drains near 0.8 V
+* Replica of two cascode fingers on 75 kOhm, for pair drains near 0.8 V. The I-V cascodes' sources
+* follow the input and kick their gate line by about 4 mV on a full-scale step, so the V-I cascodes
+* take vcasnh from an identical replica of their own.
 XMcasdiode vcasn vcasn rcas vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XRcas rcas vss vss rppd w=0.5u l=147u
+XMcasdiodeh vcasnh vcasnh rcash vss sg13_hv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XRcash rcash vss vss rppd w=0.5u l=147u
 
 * PMOS CASCODE BIAS
 * Replica of two cascode fingers below 75 kOhm. The output mirrors run near 0.45 V of overdrive and
 * need 0.6 V across them at fast, and the load cascodes still keep 0.3 V of margin at slow.
+* The load cascodes keep vcasp, and the output mirror cascodes take vcasph from a second replica.
 XRcasp vdd rcasp vss rppd w=0.5u l=146u
 XMcasp vcasp vcasp rcasp vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XRcasph vdd rcasph vss rppd w=0.5u l=146u
+XMcasph vcasph vcasph rcasph vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * TAILS
 * 28 units, 280 uA each, with 0.2 V of margin at slow
 XMtailiv tailiv ibias vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p pd=206.64u ps=221.24u
-XMtailvi tailvi ibias vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p pd=206.64u ps=221.24u
+* The V-I tail's gate hangs on ibias through 100 kOhm and 2 pF, so the I-V tail's drain kick on
+* ibias cannot reach the held pair. No DC current flows in the resistor, so the tails stay matched.
+XRfilt ibias biasvi vss rppd w=0.5u l=194u
+XCfilt1 biasvi vss cap_cmim w=25.79u l=25.79u
+XCfilt2 biasvi vss cap_cmim w=25.79u l=25.79u
+XMtailvi tailvi biasvi vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p pd=206.64u ps=221.24u
 
 * I-V PAIR
 * 896/2 for 2.3 mS at 140 uA. The area (1800 um2) and L = 2 um hold the two pairs' offset near 0.8 uA
@@ -69,8 +84,8 @@ XChn2 holdn vss cap_cmim w=22.4u l=22.4u
 * Same devices and cascodes as the I-V pair
 XMvip vidp holdp tailvi vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
 XMvin vidn holdn tailvi vss sg13_hv_nmos w=896u l=2u ng=112 ad=170.2p as=172.6p pd=938.6u ps=955.2u
-XMvicp mirp vcasn vidp vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
-XMvicn mirn vcasn vidn vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
+XMvicp mirp vcasnh vidp vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
+XMvicn mirn vcasnh vidn vss sg13_hv_nmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.6u ps=251.2u
 
 * OUTPUT MIRRORS
 * 120/5 at 0.45 V of overdrive cut the mirrors' noise by a third and their offset from 1.3 to 0.25 uA
@@ -80,10 +95,10 @@ XMmirn pcn mirn vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.
 XMoutp pop mirp vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
 XMoutn pon mirn vdd vdd sg13_hv_pmos w=120u l=5u ng=10 ad=22.8p as=26.4p pd=123.8u ps=148.4u
 * 224/1 cascodes, wide for headroom at fast and long to hold the output ratio
-XMmircp mirp vcasp pcp vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMmircn mirn vcasp pcn vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMoutcp outp vcasp pop vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
-XMoutcn outn vcasp pon vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
+XMmircp mirp vcasph pcp vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
+XMmircn mirn vcasph pcn vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
+XMoutcp outp vcasph pop vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
+XMoutcn outn vcasph pon vdd sg13_hv_pmos w=224u l=1u ng=28 ad=42.56p as=44.96p pd=234.64u ps=251.24u
 
 * CM AMPLIFIER
 * 80/1 pairs near weak inversion for a loop transconductance above 2 mS at every corner

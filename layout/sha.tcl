@@ -31,9 +31,10 @@ set match_unit 28.81
 set match_units 4
 set ref_unit 25.79
 set ref_units 2
+set filter_units 2
 
 # rppd lengths (w = 0.5)
-array set resistor {Rtail 89.5 Rcas 147 Rcasp 146}
+array set resistor {Rtail 89.5 Rcas 147 Rcasp 146 Rcash 147 Rcasph 146 Rfilt 194}
 
 # GENERATOR GEOMETRY
 # Measured from the kit's MOS generator with a guard ring: finger pitch, the guard ring's
@@ -130,17 +131,19 @@ set rows [list \
                  {outn mir 5 pon mirn vdd} {mirn mir 5 pcn mirn vdd} {dummy mir 1}} \
     pmir2  down {{dummy mir 1} {mirn mir 5 pcn mirn vdd} {outn mir 5 pon mirn vdd}
                  {outp mir 5 pop mirp vdd} {mirp mir 5 pcp mirp vdd} {dummy mir 1}} \
-    pmirc  down {{dummy mirc 2} {mircp mirc 14 mirp vcasp pcp} {outcp mirc 14 outp vcasp pop}
-                 {outcn mirc 14 outn vcasp pon} {mircn mirc 14 mirn vcasp pcn} {mircn mirc 14 mirn vcasp pcn}
-                 {outcn mirc 14 outn vcasp pon} {outcp mirc 14 outp vcasp pop} {mircp mirc 14 mirp vcasp pcp}
+    pmirc  down {{dummy mirc 2} {mircp mirc 14 mirp vcasph pcp} {outcp mirc 14 outp vcasph pop}
+                 {outcn mirc 14 outn vcasph pon} {mircn mirc 14 mirn vcasph pcn} {mircn mirc 14 mirn vcasph pcn}
+                 {outcn mirc 14 outn vcasph pon} {outcp mirc 14 outp vcasph pop} {mircp mirc 14 mirp vcasph pcp}
                  {dummy mirc 2}} \
     pload  up   {{dummy load 2} {loadp load 6 loadcp loopin vdd} {loadn load 6 loadcn loopin vdd}
                  {loadn load 6 loadcn loopin vdd} {loadp load 6 loadcp loopin vdd} {dummy load 2} {gap 2}
                  {dummy loadc 2} {loadcp loadc 4 inp vcasp loadcp} {loadcn loadc 4 inn vcasp loadcn}
                  {loadcn loadc 4 inn vcasp loadcn} {loadcp loadc 4 inp vcasp loadcp} {dummy loadc 2}} \
-    pmisc  up   {{casp casp 2 vcasp vcasp rcasp} {srccas src 1 vcasn vbp vdd} {bp src 1 vbp vbp vdd}
-                 {srcref src 1 vref vbp vdd} {fix fix 7 loopout vbp vdd} {lddiode lddiode 6 loopout loopout vdd}} \
-    nmisc  down {{refdiode refdiode 4 vref vref rtail} {casdiode casdiode 2 vcasn vcasn rcas} {gap 2}
+    pmisc  up   {{casph casp 2 vcasph vcasph rcasph} {casp casp 2 vcasp vcasp rcasp} {srccash src 1 vcasnh vbp vdd}
+                 {srccas src 1 vcasn vbp vdd} {bp src 1 vbp vbp vdd} {srcref src 1 vref vbp vdd}
+                 {fix fix 7 loopout vbp vdd} {lddiode lddiode 6 loopout loopout vdd}} \
+    nmisc  down {{refdiode refdiode 4 vref vref rtail} {casdiode casdiode 2 vcasn vcasn rcas}
+                 {casdiodeh casdiode 2 vcasnh vcasnh rcash} {gap 2}
                  {dummy sense 2} {sensep sense 4 vdd inp atail} {refp sense 4 loopout vref atail}
                  {sensen sense 4 vdd inn atail} {refn sense 4 loopout vref atail} {refn sense 4 loopout vref atail}
                  {sensen sense 4 vdd inn atail} {refp sense 4 loopout vref atail} {sensep sense 4 vdd inp atail}
@@ -151,12 +154,12 @@ set rows [list \
     iv2    up   [pair_row pair 14 2 $ivp $ivn {n p p n}] \
     iv3    down [pair_row pair 14 2 $ivp $ivn {p n n p}] \
     iv4    up   [pair_row pair 14 2 $ivp $ivn {n p p n}] \
-    nbias  down {{bias bias 1 ibias ibias vss} {sinkp bias 1 vbp ibias vss} {atail tail 10 atail ibias vss}
-                 {atail tail 10 atail ibias vss} {sinkc bias 1 vcasp ibias vss}} \
-    tail   up   {{dummy tail 2} {tailiv tail 14 tailiv ibias vss} {tailvi tail 14 tailvi ibias vss}
-                 {tailvi tail 14 tailvi ibias vss} {tailiv tail 14 tailiv ibias vss} {dummy tail 2}} \
-    vic    up   {{dummy cas 2} {vicp cas 14 mirp vcasn vidp} {vicn cas 14 mirn vcasn vidn}
-                 {vicn cas 14 mirn vcasn vidn} {vicp cas 14 mirp vcasn vidp} {dummy cas 2}} \
+    nbias  down {{sinkch bias 1 vcasph biasvi vss} {bias bias 1 ibias ibias vss} {sinkp bias 1 vbp ibias vss}
+                 {atail tail 10 atail ibias vss} {atail tail 10 atail ibias vss} {sinkc bias 1 vcasp ibias vss}} \
+    tail   up   {{dummy tail 2} {tailiv tail 14 tailiv ibias vss} {tailvi tail 14 tailvi biasvi vss}
+                 {tailvi tail 14 tailvi biasvi vss} {tailiv tail 14 tailiv ibias vss} {dummy tail 2}} \
+    vic    up   {{dummy cas 2} {vicp cas 14 mirp vcasnh vidp} {vicn cas 14 mirn vcasnh vidn}
+                 {vicn cas 14 mirn vcasnh vidn} {vicp cas 14 mirp vcasnh vidp} {dummy cas 2}} \
     vi1    down [pair_row pair 14 2 $vip $vin {p n n p}] \
     vi2    up   [pair_row pair 14 2 $vip $vin {n p p n}] \
     vi3    down [pair_row pair 14 2 $vip $vin {p n n p}] \
@@ -178,18 +181,18 @@ set mirrored_rows {switch}
 set stack {
     pmir1  {mirp mirn}            {vdd pcp pop pon pcn}
     pmir2  {mirp mirn}            {vdd pcp pop pon pcn}
-    pmirc  {vcasp}                {pcp pop pon pcn mirp outp outn mirn}
+    pmirc  {vcasph}               {pcp pop pon pcn mirp outp outn mirn}
     pload  {loopin vcasp}         {vdd loadcp loadcn inp inn}
-    pmisc  {vbp vcasp loopout}    {vdd vbp vcasp rcasp vref vcasn loopout}
-    nmisc  {inp inn vref vcasn}   {vdd loopout vref vcasn atail rtail rcas}
+    pmisc  {vbp vcasp vcasph loopout} {vdd vbp vcasp rcasp vcasph rcasph vref vcasn vcasnh loopout}
+    nmisc  {inp inn vref vcasn vcasnh} {vdd loopout vref vcasn vcasnh atail rtail rcas rcash}
     ivc    {vcasn}                {ivdp ivdn inp inn}
     iv1    {inp inn}              {ivdp ivdn tailiv}
     iv2    {inp inn}              {ivdp ivdn tailiv}
     iv3    {inp inn}              {ivdp ivdn tailiv}
     iv4    {inp inn}              {ivdp ivdn tailiv}
-    nbias  {ibias}                {atail vbp vcasp ibias vss}
-    tail   {ibias}                {tailiv tailvi vss}
-    vic    {vcasn}                {vidp vidn mirp mirn}
+    nbias  {ibias biasvi}         {atail vbp vcasp vcasph ibias vss}
+    tail   {ibias biasvi}         {tailiv tailvi vss}
+    vic    {vcasnh}               {vidp vidn mirp mirn}
     vi1    {holdp holdn}          {vidp vidn tailvi}
     vi2    {holdp holdn}          {vidp vidn tailvi}
     vi3    {holdp holdn}          {vidp vidn tailvi}
@@ -215,13 +218,16 @@ set trunks [list \
     {pcn +5 pmir1.sd pmir2.sd pmirc.sd} \
     {pop -6 pmir1.sd pmir2.sd pmirc.sd} \
     {pon +6 pmir1.sd pmir2.sd pmirc.sd} \
-    {vcasp -7 pmirc.gate pload.gate pmisc.gate pmisc.sd nbias.sd} \
+    {vcasp -7 pload.gate pmisc.gate pmisc.sd nbias.sd} \
+    {vcasph -12 pmirc.gate pmisc.gate pmisc.sd nbias.sd} \
+    {biasvi -12 nbias.gate tail.gate} \
     {vbp -8 pmisc.gate pmisc.sd nbias.sd} \
     {loopin -9 pload.gate top} \
     {ibias -10 nbias.gate nbias.sd tail.gate bottom} \
     {loopout +7 pmisc.gate pmisc.sd nmisc.sd top} \
     {vref +8 pmisc.sd nmisc.sd nmisc.gate} \
-    {vcasn +9 pmisc.sd nmisc.sd nmisc.gate ivc.gate vic.gate} \
+    {vcasn +9 pmisc.sd nmisc.sd nmisc.gate ivc.gate} \
+    {vcasnh +12 pmisc.sd nmisc.sd nmisc.gate vic.gate} \
     {atail +10 nmisc.sd nbias.sd} \
     {ivdp -5 ivc.sd iv1.sd iv2.sd iv3.sd iv4.sd} \
     {ivdn +5 ivc.sd iv1.sd iv2.sd iv3.sd iv4.sd} \
@@ -604,6 +610,20 @@ hwire m3 $ref_wire [expr {[lindex $ref_xs 0] - 0.2}] [expr {$vref_x + 0.2}]
 via 3 $vref_x $ref_wire
 vwire m4 $vref_x $ref_wire [track_of nmisc gate vref] 0.4
 
+# filter capacitor of the V-I tail's gate, one unit each side of the reference units, on a wire
+# below theirs that reaches biasvi's lane
+set filter_wire [expr {$ref_wire - 3.0}]
+set filter_xs {}
+for {set j 0} {$j < $filter_units} {incr j} {
+    set side [expr {$j % 2 ? 1 : -1}]
+    set x [expr {$side * ([lindex $ref_xs end] + ($j / 2 + 1) * ($ref_plate + 4.0))}]
+    cap_unit filter.$j $ref_unit $x $ref_y $filter_wire $x
+    lappend filter_xs $x
+}
+set biasvi_x [lane_x -12]
+hwire m3 $filter_wire [expr {$biasvi_x - 0.2}] [expr {[tcl::mathfunc::max {*}$filter_xs] + 0.2}]
+via 3 $biasvi_x $filter_wire
+
 # BOTTOM PLATES
 # Metal5 straps along the rows' outer edges and the blocks' sides
 proc plate_straps {x0 x1 top bottom} {
@@ -634,14 +654,15 @@ foreach side {-1 1} {
     via 3 $x $y
 }
 set ref_top [expr {$ref_y + $ref_plate / 2.0}]
-set ref_half [expr {[lindex $ref_xs end] + $ref_plate / 2.0}]
+set ref_half [expr {[tcl::mathfunc::max {*}$ref_xs {*}$filter_xs] + $ref_plate / 2.0}]
 rect m5 -$ref_half [expr {$ref_top - 0.5}] $ref_half [expr {$ref_top + 1.0}]
 hwire m5 [expr {$ref_top + 0.25}] -$vss_x $vss_x 1.5
 foreach side {-1 1} { via 4 [expr {$side * $vss_x}] [expr {$ref_top + 0.25}] }
-set layout_bottom [expr {$ref_wire - 3.0}]
+set layout_bottom [expr {$filter_wire - 3.0}]
 
 # RESISTORS
 # Vertical rppd bars outside the supply lanes, each with its near end on its net's track
+# The far end goes to a supply lane, or to a trunk lane given as {lane k}. Returns its height.
 proc resistor {name length x near_y direction far_net} {
     global track_x resistor_reach
     set offset [expr {$length / 2.0 + 0.28}]
@@ -651,7 +672,11 @@ proc resistor {name length x near_y direction far_net} {
     set far_y [expr {$cy - $direction * $offset}]
     lappend resistor_reach [expr {$cy + $offset + 1.5}] [expr {$cy - $offset - 1.5}]
     set side [expr {$x < 0 ? "left" : "right"}]
-    set lane [power_lane_x $far_net $side]
+    if {[lindex $far_net 0] eq "lane"} {
+        set lane [lane_x [lindex $far_net 1]]
+    } else {
+        set lane [power_lane_x $far_net $side]
+    }
     stack 1 2 $x $far_y
     hwire m2 $far_y $x $lane
     stack 2 4 $lane $far_y
@@ -659,6 +684,7 @@ proc resistor {name length x near_y direction far_net} {
     set vss [power_lane_x vss $side]
     hwire m1 $cy $ring $vss 0.4
     stack 1 4 $vss $cy
+    return $far_y
 }
 set y [track_of nmisc sd rcas]
 resistor Rcas $resistor(Rcas) [expr {-$vdd_x - 3.0}] $y 1 vss
@@ -669,6 +695,19 @@ lappend track_x(nmisc.sd.rtail) [expr {$vdd_x + 3.0}]
 set y [track_of pmisc sd rcasp]
 resistor Rcasp $resistor(Rcasp) [expr {-$vdd_x - 6.0}] $y 1 vdd
 lappend track_x(pmisc.sd.rcasp) [expr {-$vdd_x - 6.0}]
+set y [track_of nmisc sd rcash]
+resistor Rcash $resistor(Rcash) [expr {$vdd_x + 6.0}] $y 1 vss
+lappend track_x(nmisc.sd.rcash) [expr {$vdd_x + 6.0}]
+set y [track_of pmisc sd rcasph]
+resistor Rcasph $resistor(Rcasph) [expr {$vdd_x + 9.0}] $y 1 vdd
+lappend track_x(pmisc.sd.rcasph) [expr {$vdd_x + 9.0}]
+
+# Rfilt runs from ibias's track down to biasvi's lane, which continues below the rows to the
+# filter capacitor's wire
+set y [track_of tail gate ibias]
+set far [resistor Rfilt $resistor(Rfilt) [expr {-$vdd_x - 9.0}] $y 1 {lane -12}]
+lappend track_x(tail.gate.ibias) [expr {-$vdd_x - 9.0}]
+vwire m4 $biasvi_x [tcl::mathfunc::min $far $filter_wire] [track_of tail gate biasvi] 0.4
 
 # SUPPLY LANES AND TRACKS
 set layout_top [tcl::mathfunc::max [expr {$stack_top + 1.0}] {*}$resistor_reach]
