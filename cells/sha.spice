@@ -66,6 +66,12 @@ XMswnp inp ph holdp vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.
 XMswpp inp phb holdp vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 XMswnn inn ph holdn vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 XMswpn inn phb holdn vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+* Off copies of the switches from the other input. The drawn switches put about 9 fF of stripe
+* capacitance between each held gate and its own input, and these make it common to both sides.
+XMcrossnp inp vss holdn vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMcrosspp inp vdd holdn vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XMcrossnn inn vss holdp vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+XMcrosspn inn vdd holdp vdd sg13_hv_pmos w=32u l=0.4u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 * Half-size dummies, clocked in antiphase
 XMdmnp holdp phb holdp vss sg13_hv_nmos w=8u l=0.45u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMdmpp holdp ph holdp vdd sg13_hv_pmos w=16u l=0.4u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u

@@ -164,14 +164,15 @@ set rows [list \
     vi2    up   [pair_row pair 14 2 $vip $vin {n p p n}] \
     vi3    down [pair_row pair 14 2 $vip $vin {p n n p}] \
     vi4    up   [pair_row pair 14 2 $vip $vin {n p p n}] \
-    switch down {{swpp swp 4 inp phb holdp} {dmpp dmp 2 holdp ph holdp} {gap 3}
-                 {swnp swn 2 inp ph holdp} {dmnp dmn 1 holdp phb holdp} {tie}
-                 {dmnn dmn 1 holdn phb holdn} {swnn swn 2 inn ph holdn} {gap 3}
-                 {dmpn dmp 2 holdn ph holdn} {swpn swp 4 inn phb holdn}} \
+    switch down {{crosspn swp 4 inn vdd holdp} {swpp swp 4 inp phb holdp} {dmpp dmp 2 holdp ph holdp} {gap 3}
+                 {crossnn swn 2 inn vss holdp} {swnp swn 2 inp ph holdp} {dmnp dmn 1 holdp phb holdp} {tie}
+                 {dmnn dmn 1 holdn phb holdn} {swnn swn 2 inn ph holdn} {crossnp swn 2 inp vss holdn} {gap 3}
+                 {dmpn dmp 2 holdn ph holdn} {swpn swp 4 inn phb holdn} {crosspp swp 4 inp vdd holdn}} \
 ]
 
 # The switches right of centre are mirrored, so that the p and n transmission gates and their
-# dummies are mirror images.
+# dummies are mirror images. The cross units are off copies of the switches from the other input,
+# which give each held gate the same stripe capacitance to both inputs.
 set mirrored_rows {switch}
 
 # STACK
@@ -183,21 +184,21 @@ set stack {
     pmir2  {mirp mirn}            {vdd pcp pop pon pcn}
     pmirc  {vcasph}               {pcp pop pon pcn mirp outp outn mirn}
     pload  {loopin vcasp}         {vdd loadcp loadcn inp inn}
-    pmisc  {vbp vcasp vcasph loopout} {vdd vbp vcasp rcasp vcasph rcasph vref vcasn vcasnh loopout}
-    nmisc  {inp inn vref vcasn vcasnh} {vdd loopout vref vcasn vcasnh atail rtail rcas rcash}
+    pmisc  {vcasph vdd vbp vcasp loopout} {vcasph rcasph vcasnh vdd vbp vcasp rcasp vref vcasn loopout}
+    nmisc  {vcasnh vss vref vcasn inp inn} {vcasnh rcash vdd loopout vref vcasn atail rcas rtail}
     ivc    {vcasn}                {ivdp ivdn inp inn}
     iv1    {inp inn}              {ivdp ivdn tailiv}
     iv2    {inp inn}              {ivdp ivdn tailiv}
     iv3    {inp inn}              {ivdp ivdn tailiv}
     iv4    {inp inn}              {ivdp ivdn tailiv}
-    nbias  {ibias biasvi}         {atail vbp vcasp vcasph ibias vss}
-    tail   {ibias biasvi}         {tailiv tailvi vss}
+    nbias  {biasvi vss ibias}     {vcasph vdd atail vbp vcasp ibias vss}
+    tail   {biasvi vss ibias}     {tailiv tailvi vss}
     vic    {vcasnh}               {vidp vidn mirp mirn}
     vi1    {holdp holdn}          {vidp vidn tailvi}
     vi2    {holdp holdn}          {vidp vidn tailvi}
     vi3    {holdp holdn}          {vidp vidn tailvi}
     vi4    {holdp holdn}          {vidp vidn tailvi}
-    switch {ph phb vss}           {inp inn vss holdp holdn vss}
+    switch {ph phb vss vdd}       {inp inn vss holdp holdn vss}
 }
 
 # TRUNKS
