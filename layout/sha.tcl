@@ -34,7 +34,7 @@ set ref_units 2
 set filter_units 2
 
 # rppd lengths (w = 0.5)
-array set resistor {Rtail 89.5 Rcas 147 Rcasp 146 Rcash 147 Rcasph 146 Rfilt 194}
+array set resistor {Rtail 89.5 Rcas 147 Rcasp 146 Rcash 147 Rcasph 146 Rfilt 64}
 
 # GENERATOR GEOMETRY
 # Measured from the kit's MOS generator with a guard ring: finger pitch, the guard ring's
