@@ -231,10 +231,12 @@ and a part named there is not built yet.
        (0.39% of the step) against the 0.1% of the plan, and an input step during the hold moves
        the held current that stage 1 takes by −0.29 uA for a step of −111.5 uA.
      - serious
-     - The settling is the trade recorded against the hold capacitance. The hold-mode error comes
-       through the sha's shared cascode and tail bias lines, and separate lines for the input and
-       held sides are not drawn in this round.
-     - static (row static_inl, in signoff/pending at fast); doc/design_notes.md
+     - The settling is the trade recorded against the hold capacitance. The held side now has its
+       own cascode lines and a filtered tail gate, and off copies of the track switches give each
+       held gate the same stripe capacitance from both inputs. The same step moves the held current
+       by −0.059 uA on the extracted sha at tt. The settling still reads the first sample after the
+       step down one code high at slow and fast, which sets the INL at 1 LSB there.
+     - static (row static_inl); doc/design_notes.md
    * - 29
      - The sha's output cascodes keep 0.099 V beyond their saturation voltage at slow, and 0.078 V
        at 160 uA, against the 0.1 V that the other devices keep.
@@ -246,7 +248,7 @@ and a part named there is not built yet.
        sinks in triode, beyond the 25% over range that the plan covers.
      - minor
      - None in this round. The first code after the return from 160 uA reads two codes high at
-       fast.
+       fast, of which the sha and stage 1 give about 0.4 LSB (doc/design_notes.md).
      - static (row overrange_recovery, in signoff/pending at fast)
    * - 31
      - In the stability bench a holding block's gates sit near 0 V, so the held side carries no

@@ -63,7 +63,7 @@ which runs from 0 to 255. Code c covers inputs from −64 + 0.5c to −63.5 + 0.
 
 ## Layout of the sha
 
-The sha is drawn by layout/sha.tcl in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd), and `make all` writes build/gds/sha.gds. The cell is 221 by 441 um. Every transistor is split into units of whole fingers, each unit a generated device with its own guard ring, and a matched device always into equal units. The unit sizes sit in one table at the top of the script.
+The sha is drawn by layout/sha.tcl in Magic from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd), and `make all` writes build/gds/sha.gds. The cell is 232 by 457 um. Every transistor is split into units of whole fingers, each unit a generated device with its own guard ring, and a matched device always into equal units. The unit sizes sit in one table at the top of the script.
 
 The transistors lie in nineteen rows, PMOS above NMOS, each centred on the cell's vertical axis:
 
@@ -72,21 +72,21 @@ The transistors lie in nineteen rows, PMOS above NMOS, each centred on the cell'
 | pmir1, pmir2 | output mirrors Mmirp, Moutp, Moutn, Mmirn | 5-finger units, mirp outp outn mirn above mirn outn outp mirp |
 | pmirc | their cascodes | 14-finger units, mircp outcp outcn mircn mircn outcn outcp mircp |
 | pload | CM loads and load cascodes | A B B A of 6- and 4-finger units |
-| pmisc | Mcasp, Msrccas, Mbp, Msrcref, Mfix, Mlddiode | one unit each |
-| nmisc | Mrefdiode, Mcasdiode, CM amplifier | sense and reference devices as 4-finger units, sp rp sn rn rn sn rp sp |
+| pmisc | Mcasph, Mcasp, Msrccash, Msrccas, Mbp, Msrcref, Mfix, Mlddiode | one unit each |
+| nmisc | Mrefdiode, Mcasdiode, Mcasdiodeh, CM amplifier | sense and reference devices as 4-finger units, sp rp sn rn rn sn rp sp |
 | ivc | I-V cascodes | A B B A of 14-finger units |
 | iv1 to iv4 | I-V pair | 14-finger units, A B B A and B A A B in turn |
-| nbias | Mbias, Msinkp, Matail, Msinkc | Matail in two units |
+| nbias | Msinkch, Mbias, Msinkp, Matail, Msinkc | Matail in two units |
 | tail | both tails | A B B A of 14-finger units |
 | vic | V-I cascodes | A B B A of 14-finger units |
 | vi1 to vi4 | V-I pair | 14-finger units, A B B A and B A A B in turn |
-| switch | transmission gates and their dummies | mirror images about the axis, PMOS outside |
+| switch | transmission gates, their dummies and their off copies from the other input | mirror images about the axis, PMOS outside |
 
 Every matched row ends in dummies of one or two fingers whose gates, drains and sources are tied to the guard ring. LVS drops them as shorted devices, so the schematic does not list them.
 
-Gates leave each unit upward or downward on metal2 from the gate strap, drains and sources leave the other way, and both land on metal3 tracks beside the row. Each row has its own tracks, so that the stubs of two facing rows never meet, and metal4 trunks join a net's tracks across rows. Trunks run in lanes beside the rows, p nets on the left and n nets in the mirrored lane on the right. inp and inn have a lane on each side. vss and vdd run as wide metal4 lanes down both edges, and every row's outer guard rings reach them on metal1. vss tracks lie between the held gates' tracks and the input tracks.
+Gates leave each unit upward or downward on metal2 from the gate strap, drains and sources leave the other way, and both land on metal3 tracks beside the row. Each row has its own tracks, so that the stubs of two facing rows never meet, and metal4 trunks join a net's tracks across rows. Trunks run in lanes beside the rows, p nets on the left and n nets in the mirrored lane on the right. inp and inn have a lane on each side. vss and vdd run as wide metal4 lanes down both edges, and every row's outer guard rings reach them on metal1. vss tracks lie between the held gates' tracks and the input tracks. The held side's bias lines (vcasnh, vcasph and biasvi) take the tracks nearest their rows, with a vss or vdd track between them and the input side's lines.
 
-The capacitors sit below the rows in two rows of units around one horizontal gap. The four hold capacitor units form a checkerboard in the middle (holdp at bottom left and top right), flanked by the eight units of the matching capacitor, whose two halves are also a checkerboard. Each unit's top plate reaches a metal3 wire in the gap by a topmetal1 tab and a via stack. holdp and holdn come down the axis on two metal4 trunks 3 um apart. Bottom plates are joined by metal5 straps. The reference capacitor's two units are at the bottom. The three rppd resistors stand as straight bars outside the supply lanes, each with one end on its net's track.
+The capacitors sit below the rows in two rows of units around one horizontal gap. The four hold capacitor units form a checkerboard in the middle (holdp at bottom left and top right), flanked by the eight units of the matching capacitor, whose two halves are also a checkerboard. Each unit's top plate reaches a metal3 wire in the gap by a topmetal1 tab and a via stack. holdp and holdn come down the axis on two metal4 trunks 3 um apart. Bottom plates are joined by metal5 straps. The reference capacitor's two units are at the bottom, between the two units of the tail gate's filter capacitor, whose wire runs below theirs to biasvi's lane. The six rppd resistors stand as straight bars outside the supply lanes, each with one end on its net's track. The filter resistor's other end reaches biasvi's lane, which continues below the rows to the filter capacitor.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -99,4 +99,12 @@ The layout differs from the first schematic in two ways, both kept in cells/sha.
 
 Extraction is capacitance only and mismatch is drawn per instance, so no simulation sees where a unit lies. The script therefore prints the area-weighted centroid of both halves of every matched group into build/layout/centroids.txt, and `make test` fails when any pair of centroids lies more than 0.5 um apart (tests/test_centroids.py). In the present layout every pair coincides.
 
-On sha_line at tt the extracted sha gives a line error of 0.0104 uA, a gain error of −0.011% and an offset of −0.061 uA, against 0.0076 uA, −0.020% and −0.041 uA for its schematic in the same configuration (`signoff run signoff/sha.toml`, and `signoff sim signoff/sha.toml sha_line --corner tt --schematic`). The extracted figures at every corner are in the README.
+On sha_line the extracted sha gives these figures (`signoff run signoff/sha.toml -j 1`, SIGNOFF PASS):
+
+| Corner | Line error | Gain error | Offset |
+|---|---|---|---|
+| tt | 0.0147 uA | −0.015% | −0.083 uA |
+| slow | 0.0141 uA | −0.066% | −0.063 uA |
+| fast | 0.0244 uA | +0.033% | −0.082 uA |
+
+The offsets are those of corners without mismatch, so symmetry makes them small. The settled schematic's DC mismatch run gave 0.85 uA of offset sigma (doc/design_notes.md), and no mismatch run of the present layout has been made.

@@ -22,7 +22,19 @@ The second round of the sha traded its offset, its noise and its settling agains
 - **Held gate lagging the input at slow.** At slow the held gates sit near 1.4 V, the NMOS switch is nearly off and the 16 um PMOS left the held gate about 7 ns behind the input, so the step above read 0.88 uA low. Switches of 16/0.45 and 32/0.4 bring it to 0.43 uA at slow and 0.52 uA at fast.
 - **Pair drains with 0.07 V of margin at fast.** The wider pairs run at a lower gate voltage, and the old common-mode replica (two 8/1 fingers) no longer matched their current density, so the tails rose and the pair drains fell. The replica is now four fingers of the pair, on 46 kOhm, and the cascodes are 224/1 with their own replica. Every device keeps at least 0.1 V of margin at slow and at 128 uA at fast.
 - **Front-end noise 0.189 uA rms.** The estimate of `make noise` (below) put the first cut at 0.189 uA at tt, 0.174 uA at slow and 0.191 uA at fast: the sha's held charge 0.139 uA, stage 1's sample of the sha's output 0.105 uA, stage 2 0.059 uA and the later stages 0.043 uA. The new sha gives 0.158, 0.150 and 0.156 uA (sha 0.120, stage 1 0.075 uA at tt). The held charge of the sha is now close to the limit that the step above sets, so the allocation of 0.125 uA is not reached, and the stages (the doubler's own mirrors and sinks) hold the rest.
-- **Hold-mode feedthrough through shared bias lines.** In the static run on the merged design the full-scale point (code 248's centre, +60.25 uA) read 248 for seven periods and 247 in its last one, which the static figures take, and at fast it read 247 in its last one too, with the first point after the step down one code high, so the INL came to 1.07 LSB at fast (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha) and 0.925 LSB at tt. The input moves 10 ns after each sample, while stage 1 still reads the held current. A copy of the sha_line deck at tt with the full-scale step and back (extracted sha) showed the held current at the end of the hold falling by 0.29 uA when the input stepped down by 111.5 uA in that hold, and by 0.018 uA for a step of 8 uA. Saved nodes showed the path: the I-V cascodes' sources follow the input, and their gate charge moved the shared cascode gate line vcasn by 4 mV, which moved the V-I drains by 3 mV and, through the V-I pair's gate-drain capacitance (about 6% of the held capacitance), the held gates by about 0.2 mV. The shared PMOS cascode line vcasp (input-side load cascodes and output mirror cascodes) moved by 3.9 mV, and the tail bias line by 0.5 mV. An RC filter (100 kOhm, 2 pF, ideal parts in the copy) on the V-I tail's gate alone cut the error to 0.17 uA. The fix is separate cascode and tail bias lines for the input side and the held side of the sha, which changes its layout. It is not made in this round, and static_inl at fast is listed in signoff/pending with its figure.
+- **Hold-mode feedthrough through shared bias lines.** In the static run on the merged design the full-scale point (code 248's centre, +60.25 uA) read 248 for seven periods and 247 in its last one, which the static figures take, and at fast it read 247 in its last one too, with the first point after the step down one code high, so the INL came to 1.07 LSB at fast (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha) and 0.925 LSB at tt. The input moves 10 ns after each sample, while stage 1 still reads the held current. A copy of the sha_line deck at tt with the full-scale step and back (extracted sha) showed the held current at the end of the hold falling by 0.29 uA when the input stepped down by 111.5 uA in that hold, and by 0.018 uA for a step of 8 uA. Saved nodes showed the path: the I-V cascodes' sources follow the input, and their gate charge moved the shared cascode gate line vcasn by 4 mV, which moved the V-I drains by 3 mV and, through the V-I pair's gate-drain capacitance (about 6% of the held capacitance), the held gates by about 0.2 mV. The shared PMOS cascode line vcasp (input-side load cascodes and output mirror cascodes) moved by 3.9 mV, and the tail bias line by 0.5 mV. An RC filter (100 kOhm, 2 pF, ideal parts in the copy) on the V-I tail's gate alone cut the error to 0.17 uA.
+- **Held side given bias lines of its own.** The V-I cascodes now take vcasnh and the output mirror cascodes vcasph, each from a replica identical to the input side's, and the V-I tail's gate (biasvi) hangs on ibias through an rppd with 2 pF of cap_cmim. No DC current flows in that resistor, so the tails stay matched, and vcasph's replica is sunk from biasvi so that the ibias kick misses it too. The new lines sit at the DC levels of the old ones, so every device keeps its margin, and they add 20 uA. We measured on a copy of the sha_line deck with the step above, taking the held current at the end of the hold with the step against the end of the hold before it. With a 100 kOhm filter the error on the schematic went from −0.140 to −0.020 uA at tt (−0.023 uA at fast), but on the extracted sha only from −0.284 to −0.165 uA. Removing from that netlist the wiring capacitance between each held gate and its own input (8.7 fF on holdp, 10.1 fF on holdn, mostly the switches' own drain and source stripes) left −0.042 uA, so that coupling had been half of the extracted error from the start. The layout had also put the new lines on tracks beside the input side's (41 fF from vcasn to vcasnh, 23 fF from vcasp to vcasph, 20 fF from ibias to biasvi).
+- **Switch stripes coupling each held gate to its own input.** Off copies of the track switches (gates on vss and vdd, the same sizes and drawing) now join each held gate to the other input as well, so each held gate sees within 2 fF of the same capacitance from both inputs (holdp 8.7 and 9.7 fF, holdn 8.3 and 10.2 fF). Their leakage into a held gate is likewise the same from both inputs. The held lines' tracks now lie nearest their own rows with a vss or vdd track between them and the input side's lines, which leaves under 1 fF from vcasn to vcasnh, 12 fF from vcasp to vcasph and 2 fF from ibias to biasvi. The extracted sha then gave −0.042 uA in the same deck at tt.
+- **Tail gate filter slow to settle.** With 100 kOhm the V-I tail's gate settled with about 450 ns and was still 3.1 mV below ibias when the 3 us pseudo-transient of sha_line ended, so the first points of its ramp at slow lay up to 0.117 uA above the line. The line error was 0.117 uA at slow and 0.052 uA at tt against 0.010 uA before the change (`signoff run signoff/sha.toml -j 2`, extracted). A start from power meets the same lag. The filter is now 33 kOhm (about 150 ns). A copy of the slow run with only that resistor shortened gave 0.014 uA with no lag at its start, and the step above −0.059 uA on the final extracted sha at tt, against −0.284 uA before the held lines were split. A shorter filter passes more of the kick, which still holds ibias 0.4 mV low at the end of the hold.
+- **Static rows with the held lines split.** On the final layout (extracted sha, the other blocks schematic) static gives the figures below (`signoff sim signoff/keipipe.toml static --corner CORNER -j 1`). The full-scale point now reads 248 in its last period at every corner, and code 25's centre, the first sample after the step down from it, reads 26 at fast and slow, which alone sets the INL at 1 LSB there. That sample is the settling of the input node after a full-scale step (the hold capacitance entry above), not feedthrough. The first code after the full-scale step reads 247 and the next eight 248, which the step recovery row reads as 1 code at every corner (limit 1). The old design's figure of 0 came from its last period reading 247 as well.
+
+| Corner | INL (LSB) | Offset, gain error | Step recovery (codes) | Over-range return (codes) |
+|---|---|---|---|---|
+| tt | 0 | 0 LSB, 0% | 1 | 0 |
+| slow | 1 | 0 LSB, 0% | 1 | 1 |
+| fast | 1 | 0 LSB, 0% | 1 | 2, missed |
+
+  The offsets and gain errors are those of corners without mismatch. The common-mode loops keep at least 67.7° at fast and 69.2° at slow, the sha's own loop in hold at 128 uA being the lowest (`signoff sim signoff/keipipe.toml stability --corner fast,slow -j 2`, extracted sha), against 68.1° in the last CI run. A static run at fast with the schematic sha and the 100 kOhm filter (`--schematic`) stopped at 2.25 us with the time step too small and gave no figure.
 
 ### Layout
 
@@ -37,6 +49,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Extracted capacitor units 0.005 um larger than the schematic's.** The cap_cmim generator draws on a 0.01 um grid, so 20.845 um units came out as 20.85 um. The reference units are now 25.79 um, and the settled hold units (22.4 um) lie on that grid too.
 - **Run time of the extracted sha.** Magic extracts every finger as its own transistor (497 in the first cut and 969 in the settled sha, against 46 MOS instances in the schematic). On the first cut, sha_line on the extracted sha took 1312 s of user time at fast (`/usr/bin/time -v signoff sim signoff/sha.toml sha_line --corner fast`), and at tt the process list showed about 28 CPU minutes against about 13 for the schematic, run side by side. On the settled sha the whole `signoff run signoff/sha.toml -j 2` took 5266 s of user time.
 - **Finger devices slow every converter run.** The simulated netlist is now build/pex/sha.spice, which layout/merge_fingers.py writes from Magic's extraction (`signoff extract layout/extract.toml sha`) by merging each set of parallel fingers into one device with the fingers' summed width and junction areas, and keeping every wiring capacitor. signoff's pex and lvs checks take it as the project's extraction (52 MOS devices, 5765 fF of wiring). A 1.7 us transient of the sha, stage 1 and the clock generator with a full-scale step took 869 s of user time on Magic's netlist and 188 s on the merged one, and the held currents of the two agreed within 0.03 uA at every sample (tt). The merged devices draw one mismatch sample each, as the schematic's do.
+- **Resistor end on a supply lane's via stack.** Reordering nmisc's tracks for the held lines moved Rcas's far end, whose via stack on the left vss lane then came 0.48 um from the stack that joins the vic row's ring to the same lane, and DRC failed M3.b (0.21 um metal3 space) between their pads. Swapping the rcas and rtail tracks moved it 0.8 um lower, and DRC passes (`signoff run signoff/sha.toml --only drc,lvs`).
 
 ## Bias
 
@@ -90,7 +103,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **The stability bench spent its time on operating points.** Each of its 24 AC runs needs its own operating point, found by gmin stepping in about 19 s. The comparators play no part in the common-mode loops, so the bench now feeds the doublers' copies into the comparators' input diodes and sets the DAC to the decision that both comparators reach at either end of the range. The twelve margins at tt agree with the first cut's within 0.01°, and the run takes about 155 s instead of about 800 s.
 - **Comparator decisions chatter near the threshold.** In the first cut's comparator bench one sample decided 1 at 10 uA, then 0 at 11 and 12 uA, with its threshold near 12.5 uA. The cause is the time step, not the comparator. A step longer than the singular step of the entry above does not only stop a run: where Newton still converges, the implicit integrator's growth factor for the latch's differential mode has changed sign and the latch resolves to the wrong side. One comparator with ideal 24 uA input currents, fed alternating differences from ±1.6 down to ±0.05 uA (stage-input scale) one decision a period, decided every one correctly at tt, slow and fast with gear, reltol 1e-4 and trtol 20. With the first cut's converter settings (reltol 3e-4, trtol 50, abstol 0.1 nA, vntol 10 uV) it decided 7 of the 24 wrongly at fast, up to ±0.2 uA, and stopped at tt (scratch decks, `--corner tt,slow,fast`). The comparator bench now reads 0.5 uA steps with trapezoidal integration and trtol 3, and its 40 mismatch samples at tt show no chatter (chatter_ua 0 in every sample; hi sigma 2.66 uA, lo sigma 2.44 uA). The same single-comparator test under trtol 3 still stopped at fast, so a finer ramp or another corner could meet the failure again; a run that meets it stops and gives no figure.
 - **Start-up took 10.6 periods at tt.** The start-up bench ramps vdd and vddd from 0 V in 1 us with the clock and iref running and the input at code 128's centre, and releases the logic's reset when vddd is up. vdd reaches 99% of 3.3 V at 1.09 us. valid rises 4.6 periods later, the codes read 127 until 1.95 us, then 131, 130 and 129, and stay within one code of the settled 129 from the read at 2.15 us, 10.6 periods after vdd (`signoff sim signoff/keipipe.toml startup --corner tt`, schematic). That read carries the sample taken 5.6 periods after vdd: five periods are the pipeline's latency, and the samples before it fall while the bias lines still settle after the ramp (+1.8% at 1.2 us and +0.2% at 1.4 us in the bias bench at tt). After the clock had stopped for 5 us, the codes were right from the first read (0.5 periods). The settled code for code 128's centre is 129 here, while the static run reads 128 at that input, which is not explained yet. In the ramp every latch resolves from balance while the supplies rise; trapezoidal integration at the default tolerances stopped at 1.56 us (with a 10 ns step limit) and 1.00 us (5 ns limit), gear at the default tolerances at 0.96 us, where the clock generator's input level shifter flipped slowly with vddd at 1.03 V. Gear with reltol 3e-4 and trtol 20 ran through, so the bench keeps those. With the doubler's tail bias diode at 40 uA and the split sinks, a run with 16 nodes saved (a copy of the start-up deck at tt, schematic) showed the cascode gate line vcn of every doubler 1.14 V low when vdd reached 3.3 V and settling with about 400 ns, behind its 10 uA replica on 82 kOhm and about 6 pF of cascode gates, and stage 3's common-mode loop driven to its rail until 1.7 us, while the block lines were within 0.4% from 1.4 us. The replica now runs at 40 uA through a quarter of the resistance, which keeps vcn and the loop reference vref where they were. The codes then stay within one code of the settled code from 7.57, 8.57 and 7.57 periods after vdd at tt, slow and fast, and after the clock stop from 0.5 periods at each (`signoff sim signoff/keipipe.toml startup --corner tt`, and `--corner slow,fast`, extracted sha). A run takes about 25 minutes of wall time on a machine loaded with ten simulations. In that bench the clock came from a core-supply gate, whose edges fell between the sources' breakpoints, and with reltol 1e-4 the co-simulated logic met a time reversal at every clock edge after reset, which ngspice prints as an error, so no figure was read. The clock is now the core supply times a unit pulse and an enable, and the run met none. Stage 1's residue gains at tt with the new replica are 2.00039, 1.99913 and 2.00026, and the lowest loop margin at tt is 68.6° (`signoff sim signoff/keipipe.toml residue --corner tt` and the same for stability, extracted sha).
-- **First code after the over-range input two codes high at fast.** The static run ends at 160 uA for five periods and then returns to code 230's centre. On the merged design at fast the first code after the return read 232 and the following ones 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), so the first sample after the 44.75 uA step down from over range is about 1 uA high. The step from full scale within range recovers within the row (0 codes). The cause is not found in this round, and overrange_recovery at fast is listed in signoff/pending.
+- **First code after the over-range input two codes high at fast.** The static run ends at 160 uA for five periods and then returns to code 230's centre. On the merged design at fast the first code after the return read 232 and the following ones 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), so the first sample after the 44.75 uA step down from over range is about 1 uA high. The step from full scale within range recovers within the row (0 codes). With the sha's held lines split (sha entries above) the return still reads 232, 230, 230, 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha). A copy of the sha_line deck at fast with the same return (160 uA for five periods, then code 230's centre 10 ns after a sample as in the static run, extracted sha with the 100 kOhm filter, stage 1 ending in a next stage's input diodes) put the first held sample after the return 0.21 uA high in the sha and 0.43 uA high at stage 1's output, which is the same 0.21 uA at the input, and the next samples within 0.01 uA of the settled value. The sha and stage 1 therefore give about 0.4 LSB of the 2 codes (about 1 uA), and the rest comes after stage 1, where stage 2's input node falls to 38 mV at 160 uA with its fixed sinks in triode (doc/design_review.rst, case 30). That deck has no stage 2, so this is inferred and not measured, and overrange_recovery at fast stays in signoff/pending.
 - **Run time of the benches.** The CI run of the first cut took 2868 s on 8 cores, and its single longest run, dynamic at tt, 1716 s of CPU. The changes above move no figure beyond the aims set for them. On the same netlist, with the first cut's decks and settings and with the new ones:
 
 | Bench, corner | Figure | First cut | Now |
