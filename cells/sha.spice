@@ -43,8 +43,8 @@ XMcasph vcasph vcasph rcasph vdd sg13_hv_pmos w=16u l=1u ng=2 ad=3.04p as=5.44p 
 * TAILS
 * 28 units, 280 uA each, with 0.2 V of margin at slow
 XMtailiv tailiv ibias vss vss sg13_hv_nmos w=196u l=2u ng=28 ad=37.24p as=39.34p pd=206.64u ps=221.24u
-* The V-I tail's gate hangs on ibias through 33 kOhm and 2 pF, so that the I-V tail's drain kick
-* on ibias reaches the held pair about 150 ns late and much weaker. No DC current flows in the
+* The V-I tail's gate hangs on ibias through 33 kOhm and 2 pF (about 150 ns with the gate), so that
+* the I-V tail's drain kick on ibias reaches the held pair filtered. No DC current flows in the
 * resistor, so the tails stay matched.
 XRfilt ibias biasvi vss rppd w=0.5u l=64u
 XCfilt1 biasvi vss cap_cmim w=25.79u l=25.79u

@@ -25,7 +25,7 @@ The second round of the sha traded its offset, its noise and its settling agains
 - **Hold-mode feedthrough through shared bias lines.** In the static run on the merged design the full-scale point (code 248's centre, +60.25 uA) read 248 for seven periods and 247 in its last one, which the static figures take, and at fast it read 247 in its last one too, with the first point after the step down one code high, so the INL came to 1.07 LSB at fast (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha) and 0.925 LSB at tt. The input moves 10 ns after each sample, while stage 1 still reads the held current. A copy of the sha_line deck at tt with the full-scale step and back (extracted sha) showed the held current at the end of the hold falling by 0.29 uA when the input stepped down by 111.5 uA in that hold, and by 0.018 uA for a step of 8 uA. Saved nodes showed the path: the I-V cascodes' sources follow the input, and their gate charge moved the shared cascode gate line vcasn by 4 mV, which moved the V-I drains by 3 mV and, through the V-I pair's gate-drain capacitance (about 6% of the held capacitance), the held gates by about 0.2 mV. The shared PMOS cascode line vcasp (input-side load cascodes and output mirror cascodes) moved by 3.9 mV, and the tail bias line by 0.5 mV. An RC filter (100 kOhm, 2 pF, ideal parts in the copy) on the V-I tail's gate alone cut the error to 0.17 uA.
 - **Held side given bias lines of its own.** The V-I cascodes now take vcasnh and the output mirror cascodes vcasph, each from a replica identical to the input side's, and the V-I tail's gate (biasvi) hangs on ibias through an rppd with 2 pF of cap_cmim. No DC current flows in that resistor, so the tails stay matched, and vcasph's replica is sunk from biasvi so that the ibias kick misses it too. The new lines sit at the DC levels of the old ones, so every device keeps its margin, and they add 20 uA. We measured on a copy of the sha_line deck with the step above, taking the held current at the end of the hold with the step against the end of the hold before it. With a 100 kOhm filter the error on the schematic went from −0.140 to −0.020 uA at tt (−0.023 uA at fast), but on the extracted sha only from −0.284 to −0.165 uA. Removing from that netlist the wiring capacitance between each held gate and its own input (8.7 fF on holdp, 10.1 fF on holdn, mostly the switches' own drain and source stripes) left −0.042 uA, so that coupling had been half of the extracted error from the start. The layout had also put the new lines on tracks beside the input side's (41 fF from vcasn to vcasnh, 23 fF from vcasp to vcasph, 20 fF from ibias to biasvi).
 - **Switch stripes coupling each held gate to its own input.** Off copies of the track switches (gates on vss and vdd, the same sizes and drawing) now join each held gate to the other input as well, so each held gate sees within 2 fF of the same capacitance from both inputs (holdp 8.7 and 9.7 fF, holdn 8.3 and 10.2 fF). Their leakage into a held gate is likewise the same from both inputs. The held lines' tracks now lie nearest their own rows with a vss or vdd track between them and the input side's lines, which leaves under 1 fF from vcasn to vcasnh, 12 fF from vcasp to vcasph and 2 fF from ibias to biasvi. The extracted sha then gave −0.042 uA in the same deck at tt.
-- **Tail gate filter slow to settle.** With 100 kOhm the V-I tail's gate settled with about 450 ns and was still 3.1 mV below ibias when the 3 us pseudo-transient of sha_line ended, so the first points of its ramp at slow lay up to 0.117 uA above the line. The line error was 0.117 uA at slow and 0.052 uA at tt against 0.010 uA before the change (`signoff run signoff/sha.toml -j 2`, extracted). A start from power meets the same lag. The filter is now 33 kOhm (about 150 ns). A copy of the slow run with only that resistor shortened gave 0.014 uA with no lag at its start, and the step above −0.059 uA on the final extracted sha at tt, against −0.284 uA before the held lines were split. A shorter filter passes more of the kick, which still holds ibias 0.4 mV low at the end of the hold.
+- **Tail gate filter slow to settle.** With 100 kOhm the V-I tail's gate settled with about 450 ns and was still 3.1 mV below ibias when the 3 us pseudo-transient of sha_line ended, so the first points of its ramp at slow lay up to 0.117 uA above the line. The line error was 0.117 uA at slow and 0.052 uA at tt against 0.010 uA before the change (`signoff run signoff/sha.toml -j 2`, extracted). A start from power meets the same lag. The filter is now 33 kOhm (about 150 ns). A copy of the slow run with only that resistor shortened gave 0.014 uA with no lag at its start, and the step above −0.059 uA on the final extracted sha at tt (−0.039 uA on its schematic), against −0.284 uA (−0.140 uA) before the held lines were split. A shorter filter passes more of the kick, which still holds ibias 0.4 mV low at the end of the hold.
 - **Static rows with the held lines split.** On the final layout (extracted sha, the other blocks schematic) static gives the figures below (`signoff sim signoff/keipipe.toml static --corner CORNER -j 1`). The full-scale point now reads 248 in its last period at every corner, and code 25's centre, the first sample after the step down from it, reads 26 at fast and slow, which alone sets the INL at 1 LSB there. That sample is the settling of the input node after a full-scale step (the hold capacitance entry above), not feedthrough. The first code after the full-scale step reads 247 and the next eight 248, which the step recovery row reads as 1 code at every corner (limit 1). The old design's figure of 0 came from its last period reading 247 as well.
 
 | Corner | INL (LSB) | Offset, gain error | Step recovery (codes) | Over-range return (codes) |
