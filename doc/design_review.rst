@@ -235,7 +235,8 @@ and a part named there is not built yet.
        own cascode lines and a filtered tail gate, and off copies of the track switches give each
        held gate the same stripe capacitance from both inputs. The same step moves the held current
        by −0.059 uA on the extracted sha at tt. The settling still reads the first sample after the
-       step down one code high at slow and fast, which sets the INL at 1 LSB there.
+       step down one code high at slow and fast, which sets the INL at 1 LSB there, and about 1 uA
+       off at ss, 85 °C and 2.7 V, where static misses (signoff/pending, static_hot_2v7).
      - static (row static_inl); doc/design_notes.md
    * - 29
      - The sha's output cascodes keep 0.099 V beyond their saturation voltage at slow, and 0.078 V

@@ -163,6 +163,8 @@ The fanout and the flash have no block bench of their own. The shortest converte
 
 In every run the offset (−0.50 LSB) and gain error (−0.42%, +0.42% with the schematic sha) were met, as were the full-scale step, the code at 160 uA and the back end's decisions, and model_agreement gave no figure, as signoff/pending lists. The misses are not particular to the crossings. Their pattern is in the entry "Held samples disturbed by a full-scale step" above.
 
+With the sha's held side on its own bias lines (sha entries above) the two hot crossings were run again on the final layout, with the same options and the extracted sha. ff at 85 °C and 2.7 V reads as fast does: INL 1 LSB, step recovery 1 code and over-range return 2 codes, the last missed. ss at 85 °C and 2.7 V gives INL 2 LSB, step recovery 2 codes and over-range return 2 codes, all three missed. The full-scale point reads 246 in its first period and 248 in the other eight, and code 25's centre, the first sample after the fall, reads 27. A copy of the sha_line deck at that crossing (extracted sha, full-scale step up, then down 10 ns into a hold, held current at the end of the hold against the settled value) puts the first sample after the step up 0.99 uA low and the first after the fall 0.99 uA high, against 1.12 and 0.84 uA on the layout before the split and 1.13 and 0.89 uA on the final layout with the tail filter shorted. That is the input's settling after a full-scale step, which the hold capacitance sets (sha entry above). Before the split the feedthrough also pulled the full-scale point's last period low, so the step recovery row compared two low codes and read 0. The tail filter adds about 0.1 uA to the sample after the fall and leaves 0.06 uA on the one after it, because its 150 ns memory keeps part of the hold's kick. The same deck gives −0.053 uA of feedthrough in the hold, against −0.292 uA before the split and −0.116 uA without the filter.
+
 ## Noise estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's noise is an estimate from .noise (`make noise`, which runs `signoff sim records/noise.toml noise` at tt, slow and fast). records/noise.toml lists no extracted sha, so the sha is the schematic's: the bench splits the held nodes at the switches by their instance names, which the extraction renumbers. The circuit is held at the DC levels of each clock phase: in one, the sha and stage 2 track while stages 1 and 3 hold, and in the other the reverse. A holding block keeps its gates at its input through a noiseless 1 uS path, so that the operating point exists, and its held charge adds nothing above 1 kHz. The bench builds the front end as cells/keipipe.spice does, with the stage ports of cells/stage.spice, two sink units in stage 1 and eight in stages 2 and 3, and the shared DAC line from the bias cell's dac port to every stage's bdac. Stage 3 is loaded by a next stage's input diodes.
