@@ -107,4 +107,4 @@ On sha_line the extracted sha gives these figures (`signoff run signoff/sha.toml
 | slow | 0.0141 uA | −0.066% | −0.063 uA |
 | fast | 0.0244 uA | +0.033% | −0.082 uA |
 
-The offsets are those of corners without mismatch, so symmetry makes them small. The settled schematic's DC mismatch run gave 0.85 uA of offset sigma (doc/design_notes.md), and no mismatch run of the present layout has been made.
+Its schematic gives 0.0094 uA, −0.015% and −0.040 uA at tt (`signoff sim signoff/sha.toml sha_line --corner tt --schematic`). The offsets are those of corners without mismatch, so symmetry makes them small. The settled schematic's DC mismatch run gave 0.85 uA of offset sigma (doc/design_notes.md), and no mismatch run of the present layout has been made.

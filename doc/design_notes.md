@@ -34,7 +34,7 @@ The second round of the sha traded its offset, its noise and its settling agains
 | slow | 1 | 0 LSB, 0% | 1 | 1 |
 | fast | 1 | 0 LSB, 0% | 1 | 2, missed |
 
-  The offsets and gain errors are those of corners without mismatch. The common-mode loops keep at least 67.7° at fast and 69.2° at slow, the sha's own loop in hold at 128 uA being the lowest (`signoff sim signoff/keipipe.toml stability --corner fast,slow -j 2`, extracted sha), against 68.1° in the last CI run. A static run at fast with the schematic sha and the 100 kOhm filter (`--schematic`) stopped at 2.25 us with the time step too small and gave no figure.
+  The offsets and gain errors are those of corners without mismatch. The common-mode loops keep at least 67.7° at fast and 69.2° at slow, the sha's own loop in hold at 128 uA being the lowest (`signoff sim signoff/keipipe.toml stability --corner fast,slow -j 2`, extracted sha), against 68.1° in the last CI run. With the schematic sha (`--schematic`) that loop keeps 67.1° at fast and 68.9° at slow. A static run at fast with the schematic sha and the 100 kOhm filter (`--schematic`) stopped at 2.25 us with the time step too small and gave no figure.
 
 ### Layout
 
