@@ -236,7 +236,7 @@ The sha_line bench ran 20 samples on commit ce4bfdf (`signoff sim records/mismat
 | 19 | 0.0368 | +0.211 | +1.175 |
 | 20 | 0.0262 | −0.126 | −0.902 |
 
-The offset sigma is 1.38 uA with a mean of −0.22 uA, the gain error sigma 0.36% (worst +0.73%) and the worst line error 0.055 uA. Every sample meets the line error limit of 0.25 uA and the gain error limit of ±1%. Ten of the 20 samples lie outside the S/H offset limit of ±1 uA, which the locked sha_offset row judges without mismatch. The offset sigma agrees with the sha's 1.39 uA share in the offset bench above, and the five samples that lie outside ±2 uA there (4, 8, 12, 13 and 18) each carry a sha offset of at least 1.95 uA here, with the same sign.
+The offset sigma is 1.38 uA with a mean of −0.22 uA, the gain error sigma 0.36% (worst +0.73%) and the worst line error 0.055 uA. Every sample meets the line error limit of 0.25 uA and the gain error limit of ±1%. Ten of the 20 samples lie outside the S/H offset limit of ±1 uA, which the locked sha_offset row judges without mismatch. The held side's own bias lines and the off switch copies came after this record (sha entries above), with the pairs, mirrors and loads unchanged, and the record was not run again. The offset sigma agrees with the sha's 1.39 uA share in the offset bench above, and the five samples that lie outside ±2 uA there (4, 8, 12, 13 and 18) each carry a sha offset of at least 1.95 uA here, with the same sign.
 
 ### Stage-1 gain
 
