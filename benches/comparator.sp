@@ -89,7 +89,10 @@ optran 0 0 0 10n 3u 0
 * twice the new time constant, where the trapezoidal Newton matrix is singular, in 2 of 13
 * samples, so this bench takes trtol 3 (doc/design_notes.md).
 option method=trap trtol=3
-tran 1n 6850n
+* A 5 ns step limit in place of the 1 ns output step lets the step grow in the quiet half of
+* each period. It moved no trip point in 40 samples.
+tran 1n 6850n 0 5n
+rusage all
 wrdata comparator.dat v(ph) @iinp[current] @iinn[current] v(hi) v(lo)
 .endc
 .end
