@@ -30,6 +30,7 @@ optran 0 0 0 1n 3u 0
 * place of the 1 ns output step lets the step grow between clock edges.
 option method=trap
 tran 1n 7400n 0 5n
+rusage all
 wrdata dynamic.dat v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) v(vddd) i(vdd) i(vddd)
 .endc
 .end

@@ -53,6 +53,7 @@ option reltol=1e-4 trtol=20
 * figure by more than 4 nA.
 optran 0 0 0 1n 3u 0
 tran 1n 1610n 0 4n
+rusage all
 wrdata offset.dat v(clk) @ipd[current] i(vheldp) i(vheldn) i(vres1p) i(vres1n) i(vres2p) i(vres2n) v(hi1) v(lo1) v(hi2) v(lo2)
 .endc
 .end
