@@ -21,9 +21,13 @@ vbench vbench 0 {vdd}
 * after its fall at 2.55 us and returns 5 us later, before the rise at 7.6 us, so the clock
 * stops low without a runt pulse. A gate made the clock's edges between the sources' breakpoints,
 * where the co-simulated logic met time reversals that ngspice reports as errors.
-vclockunit clockunit 0 pulse(1 0 50n 0.5n 0.5n 49.5n 100n)
+* The low half-periods come from two pulse trains of fixed length, before and after the stop,
+* because a running train would set four breakpoints a period through the stop and keep its
+* time step below 1 ns there.
+vlowbefore lowbefore 0 pulse(0 1 50n 0.5n 0.5n 49.5n 100n 26)
+vlowafter lowafter 0 pulse(0 1 7550n 0.5n 0.5n 49.5n 100n 14)
 venable enable 0 pwl(0 1 2560n 1 2560.5n 0 7560n 0 7560.5n 1)
-bclock clockdrive 0 v=v(core)*v(clockunit)*v(enable)
+bclock clockdrive 0 v=v(core)*(1-v(lowbefore)-v(lowafter))*v(enable)
 rclock clockdrive clk 100
 
 * LOGIC RESET
@@ -50,11 +54,14 @@ option numdgt=8
 save v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 * Every node starts at 0 V with the supplies, so the operating point needs no pseudo-transient.
 * Every latch resolves from balance as the supplies come up, and at ngspice's default tolerances
-* the run stopped in the ramp, so this bench keeps gear with the block benches' tolerances
-* (doc/design_notes.md). A 10 ns step limit lets the stopped clock pass in large steps.
-option reltol=1e-4 trtol=20
+* the run stopped in the ramp, so this bench keeps the block benches' reltol and trtol
+* (doc/design_notes.md). Trapezoidal integration, singular at two time constants of a
+* regenerating latch where gear is at 1.5, takes fewer iterations at the same tolerances.
+* A 10 ns step limit lets the stopped clock pass in large steps.
+option method=trap reltol=1e-4 trtol=20
 set xtrtol=20
 tran 1n 8900n 0 10n
+rusage all
 wrdata startup.dat v(clk) v(vdd) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid)
 .endc
 .end
