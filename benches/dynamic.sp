@@ -21,9 +21,10 @@ option numdgt=8
 save v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(vdd) v(vddd) i(vdd) i(vddd)
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
-* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it at
-* slow from the low-end start, so it keeps 1 ns steps here (doc/design_notes.md).
-optran 0 0 0 1n 3u 0
+* sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped the
+* static bench at slow from the low-end start (doc/design_notes.md). This bench runs at tt from
+* mid-scale, where 2 ns steps left SINAD and power where 1 ns steps put them.
+optran 0 0 0 2n 3u 0
 * The bench reads codes, which trapezoidal integration resolves in a third fewer iterations than
 * gear. Its comparators seldom decide near balance, so it keeps ngspice's default trtol, which
 * ran every corner, where trtol 3 costs 40% more (doc/design_notes.md). A 5 ns step limit in
