@@ -58,7 +58,9 @@ option reltol=1e-4 trtol=20
 * sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it
 * (doc/design_notes.md), so it keeps 1 ns steps.
 optran 0 0 0 1n 3u 0
-tran 1n 4080n
+* A 4 ns step limit in place of the 1 ns output step lets the step grow between clock edges.
+tran 1n 4080n 0 4n
+rusage all
 wrdata residue.dat v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
 .endc
 .end
