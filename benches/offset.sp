@@ -50,8 +50,9 @@ option reltol=1e-4 trtol=20
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
 * sources, settles it. A 4 ns step limit cuts the run time by an eighth and moved no
-* figure by more than 4 nA.
-optran 0 0 0 1n 3u 0
+* figure by more than 4 nA. 2 ns steps in the pseudo-transient moved none by more than 1 nA
+* in two samples.
+optran 0 0 0 2n 3u 0
 tran 1n 1610n 0 4n
 rusage all
 wrdata offset.dat v(clk) @ipd[current] i(vheldp) i(vheldn) i(vres1p) i(vres1n) i(vres2p) i(vres2n) v(hi1) v(lo1) v(hi2) v(lo2)
