@@ -75,22 +75,22 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-`.ci/run` took 3541 s of wall time on 8 cores for the run behind the table above, against 2868 s for the first cut and the 30 minutes aimed at, so the CI time is not met (signoff/pending). It runs the two sign-off configurations side by side. The wall time of each run, from its start to its end within that CI run, with one ngspice process a core or slightly more:
+`.ci/run` took 3541 s of wall time on 8 cores for the run behind the table above, against 2868 s for the first cut and the 30 minutes aimed at. Since then the benches have been made lighter where no figure moves, and the two configurations no longer both take every core (doc/design_notes.md, entry on where the CI time went). The whole CI has not been run again, so the CI time stays in signoff/pending. The table gives the wall time of each run within that CI run, and the CPU time of a run now from ngspice's rusage in our runs of the current decks, one ngspice process a run, on the same 8-core machine while it ran three to nine simulations (`signoff sim signoff/keipipe.toml BENCH` at the corners and samples that CI runs, extracted sha). CPU times vary by up to a third with that load:
 
-| Bench | Runs in CI | Wall time a run (s) |
-|---|---|---|
-| comparator | 40 | 115 to 164 |
-| offset | 20 | 273 to 316 |
-| startup | 3 | 1351 to 1409 |
-| static | 3 | 1048 to 1063 |
-| residue | 5 | 459 to 667 |
-| sha_line (keipipe.toml) | 5 | 297 to 452 |
-| sha_line (sha.toml) | 3 | 411 to 461 |
-| dynamic | 1 | 1607 |
-| stability | 3 | 194 to 317 |
-| clkgen, lshift, bias | 3 each | 1 to 33 |
+| Bench | Runs in CI | Wall time a run in that CI run (s) | CPU time a run now (s) |
+|---|---|---|---|
+| comparator | 40 | 115 to 164 | 77 to 123 |
+| offset | 20 | 273 to 316 | 167 to 204 |
+| startup | 3 | 1351 to 1409 | 731 to 812 |
+| static | 3 | 1048 to 1063 | 669 (tt, deck unchanged) |
+| residue | 5 | 459 to 667 | 346 to 380 |
+| sha_line (keipipe.toml) | 5 | 297 to 452 | 203 and 214 (slow, fast), 201 to 422 of wall time (tt and the supply ends) |
+| sha_line (sha.toml) | 3 | 411 to 461 | the same deck and corners as above |
+| dynamic | 1 | 1607 | 1043 |
+| stability | 3 | 194 to 317 | not run again |
+| clkgen, lshift, bias | 3 each | 1 to 33 | not run again |
 
-Together the runs take about 27,500 s, so 8 cores need at least 3440 s for them whatever the order. The longest single run is the dynamic bench at tt, 1607 s, above the 20 minutes aimed at, and each start-up run takes about 1400 s. The offset bench's 20 samples and the start-up bench, both new in this round, add about 10,000 s to CI. The block benches end the measured block in its next stage's input diodes instead of holding whole stages, and the stability bench feeds the copies into the comparators' input diodes, which moved no figure by more than 0.0001 uA or 0.001% (doc/design_notes.md, run time entry).
+Taking the earlier CI run's wall times for static, stability and the short benches, the runs now add up to about 18,300 s, so 8 cores need about 2300 s for them, and CI should end near 2500 s. That is below the first cut's 2868 s and above the 30 minutes aimed at. The longest single run is the dynamic bench at tt, 1043 s in our run with 2 ns pseudo-transient steps and 1216 s with 1 ns steps on a busier machine, so it sits at the 20 minutes aimed at. It starts first. The offset and comparator samples (about 3700 s and 3600 s) are now the largest shares, and their rows fix their sample counts.
 
 ## Repository
 

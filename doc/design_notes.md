@@ -105,6 +105,45 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 
   The CPU times come from ngspice's rusage on a machine shared with other jobs, so they vary by about a third between runs, and the iteration counts compare better. At ngspice's default reltol and trtol, sha_line and residue at tt agree with the tolerances that they keep (gear, reltol 1e-4, trtol 20) on the same decks within 0.0001 uA and 0.0011% (line error 0.00229 against 0.00239 uA, gain error +0.0619 against +0.0630%, offset −0.0199 against −0.0197 uA) and within 0.00002 in each residue gain (1.99976, 1.99870 and 1.99974 against 1.99977, 1.99870 and 1.99976). The dynamic run stays above 20 minutes of CPU: the whole converter needs about 1090 Newton iterations a period at these settings, after about 7500 in the pseudo-transient, each evaluating all 1343 transistors, and 74 periods are the least that 64 settled samples and their codes need.
 
+- **Where the CI time went.** We ran the long benches one ngspice process each with `rusage all` at the end of the deck, which the transient benches now keep, on this machine while it ran seven to nine simulations on its eight cores (tt, extracted sha). Every bench spends most of its time points in the 15 ns after each clock edge, where the clock generator, the latches and the DAC switches move in steps of 5 to 200 ps. Gear integration rejected about 30% of its time points (3485 of 11143 in an offset sample) and trapezoidal integration 12 to 27% (comparator, dynamic). Besides that, time went to steps that no figure needs:
+  - The comparator, sha_line and residue decks set no step limit, so ngspice held the step to the 1 ns output step through the quiet half of each period. That was 35% of the comparator's time points and 15% of the block benches'.
+  - The start-up bench's clock came from a pulse source that kept running behind its enable through the 5 us stop. Its four breakpoints a period held the step near 0.2 ns there (2118 time points, median step 0.19 ns).
+  - The start-up bench ran gear at reltol 1e-4 and trtol 20, with about 500 time points a clocked period against 200 in the dynamic bench.
+  - The 3 us pseudo-transient with 1 ns steps took 7452 of dynamic's 86913 Newton iterations and 8307 of an offset sample's 46559, about twice what 2 ns steps take.
+
+  The comparator bench now has a 5 ns step limit and sha_line and residue a 4 ns one, as the offset bench had. The start-up clock's low half-periods come from two pulse trains of fixed length (ngspice's pulse count), which make the same edges and no breakpoints in the stop, and the bench runs trapezoidal integration at the same reltol and trtol. Its ramp ran through at tt, slow and fast. The pseudo-transients of the dynamic and offset benches take 2 ns steps. `.ci/run` gives the drawn sha's configuration one worker beside the converter's, where both took every core and shared them among eleven simulations at the start.
+
+  Tried and not kept:
+  - dynamic with 2 ns pseudo-transient steps and a 10 ns step limit read SINAD 49.5022 dB against 49.3307 dB (power +0.003%), for 4% fewer iterations. With the 2 ns steps alone it read 49.3307 dB again, so the step limit stays at 5 ns. A change of the time steps between clock edges can move a code near its edge, which moves SINAD by about a tenth of a dB.
+  - The offset bench at reltol 1e-3 and trtol 2, the same product, with 2 ns pseudo-transient steps took 11% fewer iterations, of which 5% in the transient. Newton's tolerance is not where the time goes.
+  - The offset bench with trapezoidal integration at its own reltol and trtol took 26% fewer iterations, but the held currents moved by up to 2.1 uA (sample 1: stage 1's unit against stage 2's −2.090 against +0.008 uA, the sha's offset 1.030 against 1.423 uA), while the total offset moved by 0.003 uA. Trapezoidal integration rings in the currents through the 0 V sense sources, so the benches that read currents keep gear.
+  - sha_line and residue with 8 uA staircases took about 40% less time than with the 4 ns limit alone, but the larger step between consecutive samples moved the sha's line error at tt from 0.0109 to 0.0188 uA and stage 1's middle gain from 1.99913 to 1.99852. Both staircases stay at 4 uA.
+  - ngspice keeps the tolerances that a transient started with when it is stopped and resumed (a small RC deck took the same time points with and without an option change in between), so a deck cannot run the ramp tight and the rest of the run loose.
+
+  Figures before and after, on the same netlist, with the Newton iterations of our runs. The before figures of sha_line, residue and the comparator samples come from the clean-clone CI run at ce4bfdf behind the README's results, the rest from our runs:
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| dynamic, tt | SINAD | 49.3307 dB | 49.3307 dB |
+| dynamic, tt | power | 34.7396 mW | 34.7383 mW (−0.004%) |
+| dynamic, tt | Newton iterations | 86913 | 83645 |
+| comparator, tt, 40 samples | trip points | sigma 1.784 and 1.826 uA | the same in every sample |
+| comparator, tt | Newton iterations a sample | 49594 and 49974 (samples 1 and 2) | 40241 to 41794 |
+| startup, tt, slow, fast | periods after power-up | 7.5685 (tt), 8.57 and 7.57 (README) | 7.5685, 8.5667, 7.5689 |
+| startup, tt, slow, fast | periods after the restart | 0.5 | 0.5, 0.49999, 0.5 |
+| startup, tt | Newton iterations | 86259 | 59946 |
+| sha_line, tt | line error, gain error, offset | 0.01085 uA, −0.0229%, −0.0634 uA | 0.01041 uA, −0.0223%, −0.0618 uA |
+| sha_line, slow | line error, gain error, offset | 0.01021 uA, −0.0760%, −0.0454 uA | 0.01034 uA, −0.0756%, −0.0439 uA |
+| sha_line, fast | line error, gain error, offset | 0.01449 uA, +0.0278%, −0.0625 uA | 0.01273 uA, +0.0284%, −0.0606 uA |
+| residue, tt | stage-1 gains | 2.00039, 1.99913, 2.00026 | 2.00039, 1.99917, 2.00027 |
+| residue, slow | stage-1 gains | 1.99967, 1.99859, 1.99954 | 1.99968, 1.99864, 1.99956 |
+| residue, fast | stage-1 gains | 2.00123, 1.99969, 2.00109 | 2.00123, 1.99977, 2.00112 |
+| offset, tt, samples 1 and 2 | every figure | our runs with 1 ns pseudo-transient steps | moved by at most 0.0009 uA |
+| offset, tt, 20 samples | sigma of offset, DAC steps at +16 and −16 uA | 1.88, 0.076, 0.074 uA (README) | 1.881, 0.0761, 0.0742 uA |
+| offset, tt | Newton iterations a sample | 46559 and 46118 (samples 1 and 2) | 42501 to 43625 |
+
+  The comparator's trip points are read in 0.5 uA steps, so the same trip points mean that no decision changed. At 2.7 V and 3.6 V (tt) sha_line now reads a line error of 0.0112 and 0.0100 uA and residue a lowest gain of 1.99862 and 1.99928, where the earlier CI run's worst were 0.0110 uA and 1.9986, both at 2.7 V. The static deck is unchanged apart from the rusage line, and static at tt read the CI run's figures again (INL 0.925 LSB, offset −0.498 LSB, gain error −0.417%).
+
 ## Crossings
 
 The locked corners pair ss with −40 °C, 2.7 V and wcs passives, and ff with 85 °C, 3.6 V and bcs passives. We ran each block's shortest bench once at the other crossings that the specification's ranges allow, with vddd following vdd as in the locked corners (1.08 V at 2.7 V, 1.32 V at 3.6 V). `make crossings` runs `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2` for clkgen, lshift, bias, comparator, residue and sha_line, at the locked slow corner and at the six corners of records/crossings.toml:
