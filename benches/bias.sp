@@ -146,7 +146,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14) i(vdacread)
-tran 1n 3u
+tran 1n 4u
 wrdata bias.dat v(vdd) i(vsha) i(vdoubler1) i(vdoubler2) i(vdoubler3) i(vdoubler4) i(vdoubler5) i(vdoubler6) i(vfanout) i(vccmp1) i(vccmp2) i(vccmp3) i(vccmp4) i(vccmp5) i(vccmp6) i(vccmp7) i(vccmp8) i(vccmp9) i(vccmp10) i(vccmp11) i(vccmp12) i(vccmp13) i(vccmp14) i(vccmp15) i(vthr1) i(vthr2) i(vthr3) i(vthr4) i(vthr5) i(vthr6) i(vthr7) i(vthr8) i(vthr9) i(vthr10) i(vthr11) i(vthr12) i(vthr13) i(vthr14) i(vdacread)
 .endc
 .end
