@@ -68,12 +68,25 @@ XMmccmp15 pmccmp15 vbp vdd vdd sg13_hv_pmos w=50u l=2u ng=5 ad=11p as=11p pd=62.
 XMcccmp15 ccmp15 vcp pmccmp15 vdd sg13_hv_pmos w=50u l=0.5u ng=5 ad=11p as=11p pd=62.2u ps=62.2u
 
 * DAC REFERENCE
-* One 32 uA line into a diode built as a DAC unit. Its gate line feeds the units of all six
-* stages, so that an error of this line is a gain error common to every stage.
-XMmdac pmdac vbp vdd vdd sg13_hv_pmos w=160u l=2u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
-XMcdac dac vcp pmdac vdd sg13_hv_pmos w=160u l=0.5u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u
-XMdac_top dac dac dac_mid vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
-XMdac_bot dac_mid dac vss vss sg13_hv_nmos w=40.96u l=10u ng=16 ad=7.7824p as=8.5504p pd=47.04u ps=52.76u
+* One 128 uA line into a diode of four DAC units. Its gate line feeds the units of all six
+* stages, so that an error of this line is a gain error common to every stage. The line carries
+* the gates of sixteen units (about 40 pF), and four units at the units' density settle it with
+* about 100 ns where one unit took about 370 ns. The source has its own PMOS diode so that its
+* gates stay off vbp.
+* Five threshold units, 20 uA as the block lines' feed
+XMdacfeedmain ndacfeed vbn vss vss sg13_hv_nmos w=80u l=4u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
+XMdacfeedcas vcpdac iref ndacfeed vss sg13_hv_nmos w=80u l=1u ng=10 ad=15.2p as=17.6p pd=83.8u ps=100.4u
+* 15 kOhm, 0.3 V across the PMOS main devices
+XRpddac vbpdac vcpdac vss rppd w=0.5u l=29.1u
+* Two block lines at their density, as the PMOS diode
+XMpddaccas vbpdac vcpdac pddc vdd sg13_hv_pmos w=100u l=0.5u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+XMpddacmain pddc vbpdac vdd vdd sg13_hv_pmos w=100u l=2u ng=10 ad=19p as=22p pd=103.8u ps=124.4u
+* 64 fingers at 2 uA each, the density of the diode above
+XMmdac pmdac vbpdac vdd vdd sg13_hv_pmos w=640u l=2u ng=64 ad=121.6p as=124.6p pd=664.32u ps=684.92u
+XMcdac dac vcpdac pmdac vdd sg13_hv_pmos w=640u l=0.5u ng=64 ad=121.6p as=124.6p pd=664.32u ps=684.92u
+* Four DAC units in one stack, 32 uA each
+XMdac_top dac dac dac_mid vss sg13_hv_nmos w=163.84u l=10u ng=64 ad=31.1296p as=31.8976p pd=188.16u ps=193.88u
+XMdac_bot dac_mid dac vss vss sg13_hv_nmos w=163.84u l=10u ng=64 ad=31.1296p as=31.8976p pd=188.16u ps=193.88u
 
 * THRESHOLD LINES
 * One unit each, 16/4 mains (64 um2, about 1% sigma) and 16/1 cascodes
