@@ -216,10 +216,13 @@ and a part named there is not built yet.
        within one code only after 16.6 periods. The start-up bench reads code 128's centre, where
        every stage decides 0 and the line's error cancels.
      - serious
-     - None in this round. The bias bench reads a DAC unit on the loaded line (−0.99% at tt, 2 us
-       after the ramp). A faster line needs more diode current at the same density, whose PMOS
-       source would load the block lines' gate line.
-     - bias (figure dac_error_pct, no row); signoff/pending (dac_line_startup)
+     - The diode is four DAC units at 128 uA, at the units' density, on a 4x PMOS source with a
+       PMOS diode of its own, so vbp carries no new gate. The line settles with about 100 ns. The
+       unit is within 0.21% of its settled current 500 ns after vdd at tt, slow and fast, and at
+       code 230's centre the codes come within one code 8.56 periods after vdd at slow. The bias
+       cell draws 116 uA more.
+     - bias (row bias_dac_wake_error, figure dac_error_pct); a scratch copy of startup at code
+       230's centre at slow; doc/design_notes.md, Bias
    * - 27
      - The bias bench connected 40 nodes to the bias cell, which now has 41 ports, so ngspice
        stopped and the bias rows gave no value.

@@ -46,7 +46,7 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Block bias lines against 10 uA | within ±1% | +0.32% | fast |
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 
-The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: static INL and the first code after the over-range return at fast, where an input step during the hold reaches the sha's held gates through its shared bias lines; the shared DAC line's slow settling after power-up; and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, cases 26 and 28, and doc/design_notes.md).
+The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: static INL and the first code after the over-range return at fast, where an input step during the hold reaches the sha's held gates through its shared bias lines; and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, case 28, and doc/design_notes.md).
 
 ![Layout of the sha](doc/sha_layout.png)
 

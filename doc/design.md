@@ -10,7 +10,7 @@ The signal passes through a sample-and-hold (sha), six 1.5-bit stages and a 2-bi
 - The differential current of a pair is (p − n). Its common mode is the mean of the two.
 - Comparator inputs are sourced by the ccmp. The doubler's and fanout's copy devices and the threshold sinks of the bias cell are NMOS drains that pull current out of them.
 - Every bias line of a block (ibias) is 10 uA, sourced by the bias cell into an NMOS diode in the block. Threshold lines are NMOS sinks in the bias cell.
-- The DAC units of all six stages share one gate line (dac) from a diode in the bias cell, so that an error of that line is a gain error common to every stage. The units' sources and that diode's source return on their own vss strap once drawn, because 1 mV of ground difference moves a unit by 0.33 to 0.40% (fast to slow).
+- The DAC units of all six stages share one gate line (dac) from a diode of four DAC units at 128 uA in the bias cell, so that an error of that line is a gain error common to every stage. The diode's PMOS source has a PMOS diode of its own, off vbp. The units' sources and that diode's source return on their own vss strap once drawn, because 1 mV of ground difference moves a unit by 0.33 to 0.40% (fast to slow).
 - Clocks and decisions in the analog domain swing from vss to vdd.
 - Matched devices are drawn as separate instances, because copies made with m share one mismatch draw.
 - Every device has ad, as, pd and ps. Nets between blocks carry estimated wire loads in the hierarchy cells.
@@ -24,7 +24,7 @@ The signal passes through a sample-and-hold (sha), six 1.5-bit stages and a 2-bi
 | fanout | vdd vss inp inn c1p c1n c2p c2n c3p c3n ibias | Takes stage 6's output (224 uA common mode) and gives three quarter-size copies to the flash comparators. |
 | ccmp | vdd vss inp inn lat q qb ibias | q is high when more current is drawn from inp than from inn. Resets while lat is low, decides on its rise, and holds q until the next rise. |
 | clkgen | vdd vss vddd clk p1 p1b p2 p2b | p1 is high while clk is high and p2 while clk is low, with at least 2 ns of non-overlap. p1b and p2b are their complements. |
-| bias | vdd vss iref sha doubler1..doubler6 fanout ccmp1..ccmp15 thr1..thr14 dac | iref is 20 uA from outside. Each block line is 10 uA. thr1 to thr12 sink 4 uA and thr13, thr14 sink 8 uA. dac is the gate line of a diode built as a DAC unit at 32 uA. |
+| bias | vdd vss iref sha doubler1..doubler6 fanout ccmp1..ccmp15 thr1..thr14 dac | iref is 20 uA from outside. Each block line is 10 uA. thr1 to thr12 sink 4 uA and thr13, thr14 sink 8 uA. dac is the gate line of a diode of four DAC units at 128 uA, which is 32 uA a unit. |
 | lshift | vdd vss vddd a y | y follows a, moved from the vdd domain to the vddd domain. |
 
 The loopout and loopin ports carry the common-mode loop from its error amplifier to the devices that it drives. The hierarchy cells join them. The stability bench breaks the loop there.
