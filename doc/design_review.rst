@@ -220,7 +220,8 @@ and a part named there is not built yet.
        PMOS diode of its own, so vbp carries no new gate. The line settles with about 100 ns. The
        unit is within 0.21% of its settled current 500 ns after vdd at tt, slow and fast, and at
        code 230's centre the codes come within one code 8.56 periods after vdd at slow. The bias
-       cell draws 116 uA more.
+       cell draws 116 uA more. The locked start-up row at slow reads 9.56 periods against 8.57
+       before, still within 10, and the cause of that period is not shown yet.
      - bias (row bias_dac_wake_error, figure dac_error_pct); a scratch copy of startup at code
        230's centre at slow; doc/design_notes.md, Bias
    * - 27
