@@ -43,7 +43,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **A loop that could sit at zero current.** A separately biased cascode made a second stable state. A plain feed sink broke the loop but sat at 2 V against 0.4 V on the reference, and the block lines came out 5% high. The input diode is now lifted by a resistor, with a cascoded feed sink, and the lines are within 0.2%.
 - **Bias bench stopped before its first step.** The bias cell gained its dac port with the shared DAC line, but the bias bench still instantiated it without one, so ngspice stopped on too few nodes for the subcircuit at all seven crossings of `make crossings` (below). The fault lies in the deck, so it held at every corner. The bench now hangs the gates of eleven DAC units, lumped into one device, 300 fF of wire and a twelfth unit whose current it reads, with its drain at 0.8 V, on the line. `signoff sim signoff/keipipe.toml bias --corner tt,slow,fast` (schematic) then gives +0.200, +0.118 and +0.323% on the worst block line and +0.239, +0.131 and +0.510% on the worst threshold line. The DAC unit is still 0.99% low at tt and 1.34% low at fast 2 us after the ramp (doc/design_review.rst, case 26).
 - **DAC line slow after power-up.** The one 32 uA diode of the DAC reference held the gates of twelve more units (about 33 pF), and in a copy of the bias bench that also saves the line (`signoff sim` on a scratch configuration, schematic) its unit was still 31.3%, 36.7% and 31.0% low at tt, slow and fast 500 ns after vdd reached 99%, and 0.99%, 0.84% and 1.34% low 2 us after the ramp. The line first slews on the 32 uA and then settles with about 330 to 370 ns, more than the 280 ns that the diode's gm against the gate area predicts. The start-up bench hides this at mid-scale, where every stage decides 0. A scratch copy of it with the input at code 230's centre (115.25 uA) and the clock stop moved to 4.56 us, so that 34 periods are read before it, gave 16.57 periods from vdd to codes within one code of the settled 230 at slow (`signoff sim` on the scratch configuration, `--corner slow`, extracted sha). The diode is now four DAC units at 128 uA, at the units' density, so its gm is four times larger against 16 units of gate, and the line settles with about 100 ns. Its 4x PMOS source mirrors a PMOS diode of its own, built like the block lines' diode and fed by five threshold units, so the new 1280 um² of PMOS gate does not load vbp. vbpdac settles within 1 uV of vbp, so every new device sits at the operating point of the old source. With the source fed from vbp instead, the figures were the same to 0.001% (scratch copy at slow). At slow, 500 ns after vdd, two units gave −1.47%, three +0.018%, four +0.055%, six +0.026% and eight +0.023%. Beyond three units the error is the tail of an overshoot of 3 to 7% at the end of the ramp, while the PMOS gate line still lags vdd. We took four units to keep margin at tt and fast. The bias cell now draws 116 uA more at tt (346.7 against 462.9 uA from the bias bench's supply at 4 us, scratch copy), about 0.38 mW, so the power of 34.74 mW should rise to about 35.1 mW. The dynamic bench was not rerun. `signoff sim signoff/keipipe.toml bias --corner tt` (and slow, fast, each into its own folder, schematic) gives a DAC unit error of +0.121%, +0.055% and +0.202% 500 ns after vdd against its settled current (row bias_dac_wake_error, within ±0.5%), and +0.014%, −0.099% and +0.158% against 32 uA 2 us after the ramp. The +0.158% at fast is the settled ratio of the mirror chain. The old reference settles to +0.159% at fast too, once it has 5 us (scratch copy run to 10 us). The block and threshold lines moved by at most 0.002%. The start-up copy at code 230 now reads 8.56 periods at slow (settled code 230, restart 0.5 periods).
-- **Mid-scale start-up one period later with the faster DAC line.** The locked start-up bench at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha) now reads 9.56 periods against the 8.57 of the CI run before the change, still within the 10 allowed. The codes read 131, 131 and 130 at 6.6, 7.6 and 8.6 periods after vdd and 129 from 9.6 periods, against a settled 128. Those reads carry samples taken while the DAC unit overshoots its current by 3 to 7% at the end of the ramp (bias bench above), but at mid-scale the stages' DAC units sit at mid scale, so the overshoot reaches the codes only through the stages' common mode, and this path was not shown. With three units the overshoot at slow was under 0.2% (scratch copy of the bias bench), which is the next thing to try. At fast the same bench now reads 5.56 periods against 7.57 before (`--corner fast`, extracted sha, settled code 128, restart 0.5 periods), so the later period is particular to slow. It was not rerun at tt.
+- **Mid-scale start-up one period later with the faster DAC line.** The locked start-up bench at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha) now reads 9.56 periods against the 8.57 of the CI run before the change, still within the 10 allowed. The codes read 131, 131 and 130 at 6.6, 7.6 and 8.6 periods after vdd and 129 from 9.6 periods, against a settled 128. Those reads carry samples taken while the DAC unit overshoots its current by 3 to 7% at the end of the ramp (bias bench above), but at mid-scale the stages' DAC units sit at mid scale, so the overshoot reaches the codes only through the stages' common mode, and this path was not shown. With three units the overshoot at slow was under 0.2% (scratch copy of the bias bench), which is the next thing to try. At fast the same bench now reads 5.56 periods against 7.57 before (`--corner fast`, extracted sha, settled code 129, restart 0.5 periods), so the later period is particular to slow. It was not rerun at tt.
 - **DAC steps with the four-unit diode.** The offset bench at tt without mismatch (`signoff sim signoff/keipipe.toml offset --corner tt --samples 0`, extracted sha) reads DAC step errors of −0.0158 and −0.0046 uA at stage 1's +16 and −16 uA transitions, against −0.0161 and −0.0035 uA for the old reference (the same deck on a scratch configuration), so they moved by at most 0.0012 uA. Four mismatch samples (`signoff sim signoff/keipipe.toml offset --samples 4`) give step sigmas of 0.054 and 0.073 uA, within the 0.1 uA of the step rows, and 0.32 and 0.34 uA of spread on stage 1's unit against 32 uA, which is the line's own error and drops out of the steps. Four samples bound a sigma only loosely. Their offsets (−0.63 to +0.55 uA) are not those of samples 1 to 4 of the 20-sample record above, so the draws are not the same as in that record, and the two cannot be compared sample by sample.
 
 ## Doubler, fanout and comparator
