@@ -687,21 +687,18 @@ proc resistor {name length x near_y direction far_net} {
     stack 1 4 $vss $cy
     return $far_y
 }
-set y [track_of nmisc sd rcas]
-resistor Rcas $resistor(Rcas) [expr {-$vdd_x - 3.0}] $y 1 vss
-lappend track_x(nmisc.sd.rcas) [expr {-$vdd_x - 3.0}]
-set y [track_of nmisc sd rtail]
-resistor Rtail $resistor(Rtail) [expr {$vdd_x + 3.0}] $y 1 vss
-lappend track_x(nmisc.sd.rtail) [expr {$vdd_x + 3.0}]
-set y [track_of pmisc sd rcasp]
-resistor Rcasp $resistor(Rcasp) [expr {-$vdd_x - 6.0}] $y 1 vdd
-lappend track_x(pmisc.sd.rcasp) [expr {-$vdd_x - 6.0}]
-set y [track_of nmisc sd rcash]
-resistor Rcash $resistor(Rcash) [expr {$vdd_x + 6.0}] $y 1 vss
-lappend track_x(nmisc.sd.rcash) [expr {$vdd_x + 6.0}]
-set y [track_of pmisc sd rcasph]
-resistor Rcasph $resistor(Rcasph) [expr {$vdd_x + 9.0}] $y 1 vdd
-lappend track_x(pmisc.sd.rcasph) [expr {$vdd_x + 9.0}]
+foreach {name row offset end} {
+    Rcas nmisc -3.0 vss
+    Rtail nmisc 3.0 vss
+    Rcasp pmisc -6.0 vdd
+    Rcash nmisc 6.0 vss
+    Rcasph pmisc 9.0 vdd
+} {
+    set net [string tolower $name]
+    set x [expr {$offset < 0 ? -$vdd_x + $offset : $vdd_x + $offset}]
+    resistor $name $resistor($name) $x [track_of $row sd $net] 1 $end
+    lappend track_x($row.sd.$net) $x
+}
 
 # Rfilt runs from ibias's track down to biasvi's lane, which continues below the rows to the
 # filter capacitor's wire
