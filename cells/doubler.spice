@@ -140,6 +140,11 @@ Xdump amp_dump amp_dump vss vss sg13_hv_nmos w=6u l=1u ng=1 ad=2.04p as=2.04p pd
 * fixed sink takes 67 of the 70 uA, so the diode runs near 3 uA
 Xfixed loopout vt vss vss sg13_hv_nmos w=33.3u l=2u ng=1 ad=11.32p as=11.32p pd=67.28u ps=67.28u
 Xdiode loopout loopout vss vss sg13_hv_nmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* windup clamp, a PMOS on its own well. Over range an input side takes up to 448 uA, loopout
+* ran to 1.8 V and the loop sinks held both inputs down for a period after the return. 40/1
+* holds loopout near 1.25 V at fast and carries about 1.3 uA there at its normal level, which
+* the loop supplies.
+Xclamp vss vref loopout loopout sg13_hv_pmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 * lag network, 7.5 kOhm and 10.4 pF, so the gain above 2 MHz is a ninth of the DC gain
 Xlag loopout lag_mid vss rppd w=0.5e-6 l=14.6e-6
 Xclag lag_mid vss cap_cmim w=83.3e-6 l=83.3e-6
