@@ -248,9 +248,14 @@ and a part named there is not built yet.
      - At 160 uA stage 2's low-side input node falls to 38 mV while stage 1 tracks, with its fixed
        sinks in triode, beyond the 25% over range that the plan covers.
      - minor
-     - None in this round. The first code after the return from 160 uA reads two codes high at
-       fast, of which the sha and stage 1 give about 0.4 LSB (doc/design_notes.md).
-     - static (row overrange_recovery, in signoff/pending at fast)
+     - The first code after the return from 160 uA read two codes high at fast. In a copy of the
+       static run at fast stage 2's inputs stayed above 0.97 V. The cause was the common-mode
+       loops of stages 3 to 6, which over range drove loopout to 1.6 to 1.8 V, so their loop
+       sinks held both inputs down for about a period after the return and stage 6 handed the
+       flash 57 to 71 uA per side. A PMOS clamp from loopout to ground, gated by vref, now holds
+       loopout near 1.25 V, and the return reads 0 codes at tt, slow and fast
+       (doc/design_notes.md).
+     - static (row overrange_recovery)
    * - 31
      - In the stability bench a holding block's gates sit near 0 V, so the held side carries no
        current. With the gates tied to their inputs through 1 GOhm the margins at fast are the

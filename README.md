@@ -33,7 +33,7 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Untrimmed offset / gain error, at corners without mismatch | ±4 LSB / ±2% | −0.50 LSB / −0.42% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
 | Code one period after a full-scale step, against the code eight periods later | within 1 code | 0 | tt, slow, fast |
-| Code at 160 uA / error after its return | 255 / within 1 code | 255 / **2, missed** | fast (0 at tt and slow) |
+| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast, with the doubler's loop clamp (`signoff sim signoff/keipipe.toml static --corner CORNER`, doc/design_notes.md) |
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.33 dB | tt |
 | Power while converting | at most 37 mW | 34.74 mW | tt, 3.3 V |
 | Periods from power-up until the codes stay within one code | at most 10 | 8.57 | slow (7.57 at tt and fast) |
@@ -46,7 +46,7 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Block bias lines against 10 uA | within ±1% | +0.32% | fast |
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 
-The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the first code after the over-range return at fast, which stage 2's collapse at 160 uA is thought to cause; the shared DAC line's slow settling after power-up; and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, cases 26 and 30, and doc/design_notes.md). Since that CI run the sha's held side has bias lines of its own, and static meets its INL limit at tt, slow and fast (doc/design_notes.md, sha entries).
+The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the shared DAC line's slow settling after power-up and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, case 26, and doc/design_notes.md). Since that CI run the sha's held side has bias lines of its own, and static meets its INL limit at tt, slow and fast (doc/design_notes.md, sha entries).
 
 ![Layout of the sha](doc/sha_layout.png)
 

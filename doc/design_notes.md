@@ -103,7 +103,10 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **The stability bench spent its time on operating points.** Each of its 24 AC runs needs its own operating point, found by gmin stepping in about 19 s. The comparators play no part in the common-mode loops, so the bench now feeds the doublers' copies into the comparators' input diodes and sets the DAC to the decision that both comparators reach at either end of the range. The twelve margins at tt agree with the first cut's within 0.01°, and the run takes about 155 s instead of about 800 s.
 - **Comparator decisions chatter near the threshold.** In the first cut's comparator bench one sample decided 1 at 10 uA, then 0 at 11 and 12 uA, with its threshold near 12.5 uA. The cause is the time step, not the comparator. A step longer than the singular step of the entry above does not only stop a run: where Newton still converges, the implicit integrator's growth factor for the latch's differential mode has changed sign and the latch resolves to the wrong side. One comparator with ideal 24 uA input currents, fed alternating differences from ±1.6 down to ±0.05 uA (stage-input scale) one decision a period, decided every one correctly at tt, slow and fast with gear, reltol 1e-4 and trtol 20. With the first cut's converter settings (reltol 3e-4, trtol 50, abstol 0.1 nA, vntol 10 uV) it decided 7 of the 24 wrongly at fast, up to ±0.2 uA, and stopped at tt (scratch decks, `--corner tt,slow,fast`). The comparator bench now reads 0.5 uA steps with trapezoidal integration and trtol 3, and its 40 mismatch samples at tt show no chatter (chatter_ua 0 in every sample; hi sigma 2.66 uA, lo sigma 2.44 uA). The same single-comparator test under trtol 3 still stopped at fast, so a finer ramp or another corner could meet the failure again; a run that meets it stops and gives no figure.
 - **Start-up took 10.6 periods at tt.** The start-up bench ramps vdd and vddd from 0 V in 1 us with the clock and iref running and the input at code 128's centre, and releases the logic's reset when vddd is up. vdd reaches 99% of 3.3 V at 1.09 us. valid rises 4.6 periods later, the codes read 127 until 1.95 us, then 131, 130 and 129, and stay within one code of the settled 129 from the read at 2.15 us, 10.6 periods after vdd (`signoff sim signoff/keipipe.toml startup --corner tt`, schematic). That read carries the sample taken 5.6 periods after vdd: five periods are the pipeline's latency, and the samples before it fall while the bias lines still settle after the ramp (+1.8% at 1.2 us and +0.2% at 1.4 us in the bias bench at tt). After the clock had stopped for 5 us, the codes were right from the first read (0.5 periods). The settled code for code 128's centre is 129 here, while the static run reads 128 at that input, which is not explained yet. In the ramp every latch resolves from balance while the supplies rise; trapezoidal integration at the default tolerances stopped at 1.56 us (with a 10 ns step limit) and 1.00 us (5 ns limit), gear at the default tolerances at 0.96 us, where the clock generator's input level shifter flipped slowly with vddd at 1.03 V. Gear with reltol 3e-4 and trtol 20 ran through, so the bench keeps those. With the doubler's tail bias diode at 40 uA and the split sinks, a run with 16 nodes saved (a copy of the start-up deck at tt, schematic) showed the cascode gate line vcn of every doubler 1.14 V low when vdd reached 3.3 V and settling with about 400 ns, behind its 10 uA replica on 82 kOhm and about 6 pF of cascode gates, and stage 3's common-mode loop driven to its rail until 1.7 us, while the block lines were within 0.4% from 1.4 us. The replica now runs at 40 uA through a quarter of the resistance, which keeps vcn and the loop reference vref where they were. The codes then stay within one code of the settled code from 7.57, 8.57 and 7.57 periods after vdd at tt, slow and fast, and after the clock stop from 0.5 periods at each (`signoff sim signoff/keipipe.toml startup --corner tt`, and `--corner slow,fast`, extracted sha). A run takes about 25 minutes of wall time on a machine loaded with ten simulations. In that bench the clock came from a core-supply gate, whose edges fell between the sources' breakpoints, and with reltol 1e-4 the co-simulated logic met a time reversal at every clock edge after reset, which ngspice prints as an error, so no figure was read. The clock is now the core supply times a unit pulse and an enable, and the run met none. Stage 1's residue gains at tt with the new replica are 2.00039, 1.99913 and 2.00026, and the lowest loop margin at tt is 68.6° (`signoff sim signoff/keipipe.toml residue --corner tt` and the same for stability, extracted sha).
-- **First code after the over-range input two codes high at fast.** The static run ends at 160 uA for five periods and then returns to code 230's centre. On the merged design at fast the first code after the return read 232 and the following ones 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), so the first sample after the 44.75 uA step down from over range is about 1 uA high. The step from full scale within range recovers within the row (0 codes). With the sha's held lines split (sha entries above) the return still reads 232, 230, 230, 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha). A copy of the sha_line deck at fast with the same return (160 uA for five periods, then code 230's centre 10 ns after a sample as in the static run, extracted sha with the 100 kOhm filter, stage 1 ending in a next stage's input diodes) put the first held sample after the return 0.21 uA high in the sha and 0.43 uA high at stage 1's output, which is the same 0.21 uA at the input, and the next samples within 0.01 uA of the settled value. The sha and stage 1 therefore give about 0.4 LSB of the 2 codes (about 1 uA), and the rest comes after stage 1, where stage 2's input node falls to 38 mV at 160 uA with its fixed sinks in triode (doc/design_review.rst, case 30). That deck has no stage 2, so this is inferred and not measured, and overrange_recovery at fast stays in signoff/pending.
+- **First code after the over-range input two codes high at fast.** The static run ends at 160 uA for five periods and then returns to code 230's centre. At fast the first code after the return read 232 and the following ones 230 (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), before and after the sha's held lines were split. A copy of the sha_line deck had put about 0.21 uA of it in the sha and stage 1, and the rest was thought to come from stage 2's input, which was believed to collapse at 160 uA.
+  We measured it on a scratch copy of the static deck at fast: the whole converter and its logic with 0 V probes between the blocks, ten periods at code 230's centre, 160 uA for five periods and back (extracted sha, schematic stages). It read 232 on the first sample after the return, as static does. Stage 2's inputs stayed above 0.97 V throughout. From stage 3 on, every stage receives a residue far beyond its range over range, up to 448 uA on one input. That side's excess can only go to the loop sinks, so the common-mode amplifier drove loopout from 0.86 V to 1.6 to 1.8 V in stages 3 to 6, where the loop sinks, which copy the loop diode three times over, take about 200 uA each. After the return they held both inputs of each of those stages down until the 10.4 pF lag capacitor had discharged, which took about a period. A stage tracking in that state had its I-V tail in triode (vs at 0.00 to 0.10 V against 0.38 V), held both gates low and passed on a low output common mode. In the hold of the first sample after the return stage 6's outputs carried 57 to 71 uA each against 228 uA, below the 128 uA of the fanout's bleed sinks, so both flash inputs sat under 0.2 V. Stage 6 had decided 0 rather than −1 on a −17 uA input, which is within its redundancy, and the flash read 011 where stage 6's residue of −34 uA called for 000. That is the two codes. The sha and stage 1 still put about 0.2 uA on the sample.
+  A PMOS clamp on its own well from loopout to ground, with its gate on vref (40/1), now stops the windup. It holds loopout near 1.25 V over range and carries about 1.3 uA at loopout's normal level at fast (a DC sweep of the device against the loop diode), which the loop supplies. The scratch deck at fast then reads 230 on the first sample after the return, with stage 6's output common mode at 132 to 140 uA in that hold, so the flash inputs recover with little to spare. A limiter in series with each loop sink (17.6/8 on the fixed-sink bias, at most about 24 uA) still read 232 in the same deck.
+  With the clamp, static reads the first code after the return as 230 at tt, slow and fast, so the over-range return is 0 codes at all three (limit 1), and its other figures are those of the table in the sha entries above: INL 0, 1 and 1 LSB, offset and gain error 0, step recovery 1 code, 255 at 160 uA (`signoff sim signoff/keipipe.toml static --corner CORNER -j 1`, extracted sha, one run a corner). The offsets and gain errors are those of corners without mismatch. The lowest common-mode loop margin at fast is still the sha's in hold at 128 uA, 67.71°, and the doublers keep 82.2° to 86.3° there. At slow the doublers in hold now set the lowest margin, 67.68° (stage 1's doubler at 128 uA), where the sha's 69.2° had been the lowest, so the clamp's capacitance on loopout costs about 1.5° there (`signoff sim signoff/keipipe.toml stability --corner fast` and `--corner slow`, extracted sha; no run without the clamp was repeated for the doublers alone). Stage 1's residue gains are 2.00043, 1.99915 and 2.00027 at tt, against 2.00039, 1.99913 and 2.00026 in the start-up entry, and 2.00133, 1.99979 and 2.00120 at fast, with 1.99988, 1.99857 and 1.99973 at tt and 2.7 V (`signoff sim signoff/keipipe.toml residue --corner tt` and `--corner fast`, extracted sha, read with benches/residue.py from each run's folder).
 - **Run time of the benches.** The CI run of the first cut took 2868 s on 8 cores, and its single longest run, dynamic at tt, 1716 s of CPU. The changes above move no figure beyond the aims set for them. On the same netlist, with the first cut's decks and settings and with the new ones:
 
 | Bench, corner | Figure | First cut | Now |
