@@ -147,7 +147,9 @@ and a part named there is not built yet.
      - serious
      - sha_line ends stage 1 in its doubler with the comparators' input diodes, residue loads
        stage 1 with stage 2 in the same form, and the stability bench feeds the copies into those
-       diodes. Figures moved by under 0.0001 uA and 0.001%.
+       diodes. Figures moved by under 0.0001 uA and 0.001%. Step limits between clock edges,
+       shorter pseudo-transient steps and a clock without breakpoints in the stop took CI to
+       2620 s, and dynamic's single run of 1243 s still misses 20 minutes (signoff/pending).
      - CI wall time and run times in the README
    * - 19
      - The block benches ran with trtol 20 and cshunt 30 fF and the converter benches with reltol

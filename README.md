@@ -15,38 +15,39 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. Unless a row says otherwise, the figures come from the CI run of `.ci/run` on a clean clone of the commit that added this table (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
+Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from the CI run of `.ci/run` on a clean clone of commit e4d4b16 (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. The next commit, 7399d2a, only lists the DAC step sigma and the CI time in signoff/pending, and its own clean-clone CI run is named under CI times. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale | at most 0.25 uA | 0.0145 uA | fast |
-| S/H gain error | within ±1% | −0.076% | slow |
-| S/H offset, at corners without mismatch | within ±1 uA | −0.063 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0110 uA | tt, 2.7 V |
-| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9986 | slow |
-| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9986 | slow |
-| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9986 | tt, 2.7 V |
-| Comparator offset sigma (+16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.78 uA | tt, 40 mismatch samples |
-| Comparator offset sigma (−16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.83 uA | tt, 40 mismatch samples |
-| Phase margin of every common-mode loop | at least 60° | 68.1° | fast, the sha in hold at 128 uA |
-| INL, sixteen static points | at most 1 LSB | **1.07 LSB, missed** | fast (0.925 at tt and slow) |
-| Untrimmed offset / gain error, at corners without mismatch | ±4 LSB / ±2% | −0.50 LSB / −0.42% | tt, slow, fast |
+| S/H line error over full scale | at most 0.25 uA | 0.0226 uA | fast |
+| S/H gain error | within ±1% | −0.066% | slow |
+| S/H offset, at corners without mismatch | within ±1 uA | −0.081 uA | tt |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0168 uA | tt, 2.7 V |
+| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9987 | slow |
+| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9987 | slow |
+| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9987 | tt, 2.7 V |
+| Comparator offset sigma (+16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.49 uA | tt, 40 mismatch samples |
+| Comparator offset sigma (−16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.69 uA | tt, 40 mismatch samples |
+| Phase margin of every common-mode loop | at least 60° | 67.7° | slow, stage 1's doubler in hold at 128 uA |
+| INL, sixteen static points | at most 1 LSB | 1 LSB | slow and fast (0 at tt) |
+| Untrimmed offset / gain error, at corners without mismatch | ±4 LSB / ±2% | 0 LSB / 0% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
-| Code one period after a full-scale step, against the code eight periods later | within 1 code | 0 | tt, slow, fast |
-| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast, with the doubler's loop clamp (`signoff sim signoff/keipipe.toml static --corner CORNER`, doc/design_notes.md) |
-| SINAD near 1 MHz on transistors | at least 45 dB | 49.33 dB | tt |
-| Power while converting | at most 37 mW | 34.74 mW | tt, 3.3 V |
-| Periods from power-up until the codes stay within one code | at most 10 | 8.57 | slow (7.57 at tt and fast) |
+| Code one period after a full-scale step, against the code eight periods later | within 1 code | 1 | tt, slow, fast |
+| Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
+| SINAD near 1 MHz on transistors | at least 45 dB | 49.56 dB | tt |
+| Power while converting | at most 37 mW | 35.19 mW | tt, 3.3 V |
+| Periods from power-up until the codes stay within one code | at most 10 | **10.58, missed** | slow (7.57 at tt, 5.57 at fast) |
 | Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | 0.5 | tt, slow, fast |
-| Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.88 uA (aim missed) | tt, 20 mismatch samples |
-| DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | 0.076 and 0.074 uA | tt, 20 mismatch samples |
+| Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.19 uA | tt, 20 mismatch samples |
+| DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | **0.107, missed**, and 0.085 uA | tt, 20 mismatch samples |
 | Non-overlap of the phases | at least 2 ns | 4.03 ns | fast |
 | Shortest stretch with a phase's switches on | at least 40 ns | 42.6 ns | slow |
 | Level-shifter delay | at most 5 ns | 2.16 ns | slow |
 | Block bias lines against 10 uA | within ±1% | +0.32% | fast |
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
+| DAC unit 500 ns after vdd is up, against its settled current | within ±0.5% | +0.20% | fast |
 
-The S/H offset rows, like the locked offset rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero. Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.88 uA (the sha 1.39 uA and stages 1 and 2 0.84 uA, `make mismatch` records in doc/design_notes.md), and the settled sha's own DC mismatch run 0.85 uA (doc/design_notes.md). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the start-up at slow and, from the mismatch records, the untrimmed offset and the stage-1 gain of a few samples (doc/design_review.rst, and doc/design_notes.md). Since that CI run the sha's held side has bias lines of its own, and static meets its INL limit at tt, slow and fast (doc/design_notes.md, sha entries).
+The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.19 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). The same change of draws moved the DAC step sigma at +16 uA from 0.076 to 0.107 uA, now over its limit. signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the start-up at slow, where the held side's own PMOS cascode line of the sha slews down for about 400 ns after power-up, the DAC step sigma, the CI time, and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
 
 ![Layout of the sha](doc/sha_layout.png)
 
@@ -54,7 +55,7 @@ The sha's layout (232 by 457 um) is drawn by layout/sha.tcl, and the picture is 
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
-The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.3 dB.
+The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.6 dB.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -75,22 +76,23 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-`.ci/run` took 3541 s of wall time on 8 cores for the run behind the table above, against 2868 s for the first cut and the 30 minutes aimed at. Since then the benches have been made lighter where no figure moves, and the two configurations no longer both take every core (doc/design_notes.md, entry on where the CI time went). The whole CI has not been run again, so the CI time stays in signoff/pending. The table gives the wall time of each run within that CI run, and the CPU time of a run now from ngspice's rusage in our runs of the current decks, one ngspice process a run, on the same 8-core machine while it ran three to nine simulations (`signoff sim signoff/keipipe.toml BENCH` at the corners and samples that CI runs, extracted sha). CPU times vary by up to a third with that load:
+`.ci/run` took 2620 s of wall time on 8 cores on the clean clone of e4d4b16, below the first cut's 2868 s and above the 30 minutes aimed at. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within that CI run and its CPU time from ngspice's rusage (the post scripts take under a second):
 
-| Bench | Runs in CI | Wall time a run in that CI run (s) | CPU time a run now (s) |
+| Bench | Runs in CI | Wall time a run (s) | CPU time a run (s) |
 |---|---|---|---|
-| comparator | 40 | 115 to 164 | 77 to 123 |
-| offset | 20 | 273 to 316 | 167 to 204 |
-| startup | 3 | 1351 to 1409 | 731 to 812 |
-| static | 3 | 1048 to 1063 | 669 (tt, deck unchanged) |
-| residue | 5 | 459 to 667 | 346 to 380 |
-| sha_line (keipipe.toml) | 5 | 297 to 452 | 203 and 214 (slow, fast), 201 to 422 of wall time (tt and the supply ends) |
-| sha_line (sha.toml) | 3 | 411 to 461 | the same deck and corners as above |
-| dynamic | 1 | 1607 | 1043 |
-| stability | 3 | 194 to 317 | not run again |
-| clkgen, lshift, bias | 3 each | 1 to 33 | not run again |
+| dynamic | 1 | 1243 | 1240 |
+| static | 3 | 854 to 871 | 850 to 868 |
+| startup | 3 | 830 to 835 | 826 to 832 |
+| residue | 5 | 407 to 514 | 405 to 512 |
+| sha_line (keipipe.toml) | 5 | 223 to 255 | 222 to 253 |
+| sha_line (sha.toml) | 3 | 273 to 560 | 261 to 314 |
+| offset | 20 | 216 to 264 | 213 to 263 |
+| comparator | 40 | 76 to 125 | 75 to 124 |
+| stability | 3 | 197 to 323 | not printed (AC analyses, no rusage line) |
+| clkgen, lshift, bias | 3 each | 1 to 22 | not printed (no rusage line) |
+| planted clock fault (clkgen at three corners) | 1 | 53 | not printed |
 
-Taking the earlier CI run's wall times for static, stability and the short benches, the runs now add up to about 18,300 s, so 8 cores need about 2300 s for them, and CI should end near 2500 s. That is below the first cut's 2868 s and above the 30 minutes aimed at. The longest single run is the dynamic bench at tt, 1043 s in our run with 2 ns pseudo-transient steps and 1216 s with 1 ns steps on a busier machine, so it sits at the 20 minutes aimed at. It starts first. The offset and comparator samples (about 3700 s and 3600 s) are now the largest shares, and their rows fix their sample counts.
+The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The longest single run is the dynamic bench at tt, 1243 s, which misses the 20 minutes aimed at by 43 s, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU (doc/design_notes.md, entry on where the CI time went). Its time goes to the 15 ns after each clock edge, where a larger step limit moved SINAD by 0.17 dB.
 
 ## Repository
 

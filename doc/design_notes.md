@@ -57,6 +57,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Bias bench stopped before its first step.** The bias cell gained its dac port with the shared DAC line, but the bias bench still instantiated it without one, so ngspice stopped on too few nodes for the subcircuit at all seven crossings of `make crossings` (below). The fault lies in the deck, so it held at every corner. The bench now hangs the gates of eleven DAC units, lumped into one device, 300 fF of wire and a twelfth unit whose current it reads, with its drain at 0.8 V, on the line. `signoff sim signoff/keipipe.toml bias --corner tt,slow,fast` (schematic) then gives +0.200, +0.118 and +0.323% on the worst block line and +0.239, +0.131 and +0.510% on the worst threshold line. The DAC unit is still 0.99% low at tt and 1.34% low at fast 2 us after the ramp (doc/design_review.rst, case 26).
 - **DAC line slow after power-up.** The one 32 uA diode of the DAC reference held the gates of twelve more units (about 33 pF), and in a copy of the bias bench that also saves the line (`signoff sim` on a scratch configuration, schematic) its unit was still 31.3%, 36.7% and 31.0% low at tt, slow and fast 500 ns after vdd reached 99%, and 0.99%, 0.84% and 1.34% low 2 us after the ramp. The line first slews on the 32 uA and then settles with about 330 to 370 ns, more than the 280 ns that the diode's gm against the gate area predicts. The start-up bench hides this at mid-scale, where every stage decides 0. A scratch copy of it with the input at code 230's centre (115.25 uA) and the clock stop moved to 4.56 us, so that 34 periods are read before it, gave 16.57 periods from vdd to codes within one code of the settled 230 at slow (`signoff sim` on the scratch configuration, `--corner slow`, extracted sha). The diode is now four DAC units at 128 uA, at the units' density, so its gm is four times larger against 16 units of gate, and the line settles with about 100 ns. Its 4x PMOS source mirrors a PMOS diode of its own, built like the block lines' diode and fed by five threshold units, so the new 1280 um² of PMOS gate does not load vbp. vbpdac settles within 1 uV of vbp, so every new device sits at the operating point of the old source. With the source fed from vbp instead, the figures were the same to 0.001% (scratch copy at slow). At slow, 500 ns after vdd, two units gave −1.47%, three +0.018%, four +0.055%, six +0.026% and eight +0.023%. Beyond three units the error is the tail of an overshoot of 3 to 7% at the end of the ramp, while the PMOS gate line still lags vdd. We took four units to keep margin at tt and fast. The bias cell now draws 116 uA more at tt (346.7 against 462.9 uA from the bias bench's supply at 4 us, scratch copy), about 0.38 mW, so the power of 34.74 mW should rise to about 35.1 mW. The dynamic bench was not rerun. `signoff sim signoff/keipipe.toml bias --corner tt` (and slow, fast, each into its own folder, schematic) gives a DAC unit error of +0.121%, +0.055% and +0.202% 500 ns after vdd against its settled current (row bias_dac_wake_error, within ±0.5%), and +0.014%, −0.099% and +0.158% against 32 uA 2 us after the ramp. The +0.158% at fast is the settled ratio of the mirror chain. The old reference settles to +0.159% at fast too, once it has 5 us (scratch copy run to 10 us). The block and threshold lines moved by at most 0.002%. The start-up copy at code 230 now reads 8.56 periods at slow (settled code 230, restart 0.5 periods).
 - **Mid-scale start-up one period later with the faster DAC line.** The locked start-up bench at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha) now reads 9.56 periods against the 8.57 of the CI run before the change, still within the 10 allowed. The codes read 131, 131 and 130 at 6.6, 7.6 and 8.6 periods after vdd and 129 from 9.6 periods, against a settled 128. Those reads carry samples taken while the DAC unit overshoots its current by 3 to 7% at the end of the ramp (bias bench above), but at mid-scale the stages' DAC units sit at mid scale, so the overshoot reaches the codes only through the stages' common mode, and this path was not shown. With three units the overshoot at slow was under 0.2% (scratch copy of the bias bench), which is the next thing to try. At fast the same bench now reads 5.56 periods against 7.57 before (`--corner fast`, extracted sha, settled code 129, restart 0.5 periods), so the later period is particular to slow. It was not rerun at tt.
+- **Start-up at slow over its limit with both changes merged.** With the faster DAC line and the sha's own held bias lines together, the start-up bench at slow reads 10.58 periods against 10 (CI run on a clean clone of e4d4b16, extracted sha, and `signoff sim signoff/keipipe.toml startup --corner slow` before the loop clamp, the same). The first codes read 123, 132, 131 and 130 at 7.6 to 10.6 periods after vdd, for a settled 129, and with the input at code 230's centre 169, 254 and 219 before 230 (a scratch copy of the deck with that input). A copy of the deck that saves the sha's bias lines (`startup` at slow, run to 2.6 us) shows the cause. The held side's PMOS cascode line vcasph starts near 1.8 V and slews down to 0.63 V with its 10 uA replica current against the gates of the four output-mirror cascodes, so it reads 1.28, 0.83, 0.69, 0.65 and 0.63 V at 0.3, 0.5, 0.7, 0.9 and 1.1 us after vdd is up, while the input side's vcasp is within 11 mV of its final value after 0.5 us. Every other saved line (vcasn, vcasnh, the tail gates, the DAC line) is within 1% by then. The tail filter is not the cause: schematic runs with and without the 33 kOhm filter resistor (shorted to 1 um of rppd) read within one code of each other from 7.6 periods on, and both read 131, 130 and 129 at 9.6, 10.6 and 11.6 periods. The fix is a start-up pull-down on vcasph or a larger replica current, which changes the sha's layout, and the row is listed in signoff/pending.
 - **DAC steps with the four-unit diode.** The offset bench at tt without mismatch (`signoff sim signoff/keipipe.toml offset --corner tt --samples 0`, extracted sha) reads DAC step errors of −0.0158 and −0.0046 uA at stage 1's +16 and −16 uA transitions, against −0.0161 and −0.0035 uA for the old reference (the same deck on a scratch configuration), so they moved by at most 0.0012 uA. Four mismatch samples (`signoff sim signoff/keipipe.toml offset --samples 4`) give step sigmas of 0.054 and 0.073 uA, within the 0.1 uA of the step rows, and 0.32 and 0.34 uA of spread on stage 1's unit against 32 uA, which is the line's own error and drops out of the steps. Four samples bound a sigma only loosely. Their offsets (−0.63 to +0.55 uA) are not those of samples 1 to 4 of the 20-sample record above, so the draws are not the same as in that record, and the two cannot be compared sample by sample.
 
 ## Doubler, fanout and comparator
@@ -138,6 +139,8 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
   - The offset bench with trapezoidal integration at its own reltol and trtol took 26% fewer iterations, but the held currents moved by up to 2.1 uA (sample 1: stage 1's unit against stage 2's −2.090 against +0.008 uA, the sha's offset 1.030 against 1.423 uA), while the total offset moved by 0.003 uA. Trapezoidal integration rings in the currents through the 0 V sense sources, so the benches that read currents keep gear.
   - sha_line and residue with 8 uA staircases took about 40% less time than with the 4 ns limit alone, but the larger step between consecutive samples moved the sha's line error at tt from 0.0109 to 0.0188 uA and stage 1's middle gain from 1.99913 to 1.99852. Both staircases stay at 4 uA.
   - ngspice keeps the tolerances that a transient started with when it is stopped and resumed (a small RC deck took the same time points with and without an option change in between), so a deck cannot run the ramp tight and the rest of the run loose.
+
+  Two more options were tried on the dynamic deck at tt after the merge of the sha's held lines (`signoff sim` on a scratch copy of the configuration). trtol 14 in place of 7 gave exactly the Newton iterations of the deck without it (83,400), so the truncation tolerance does not set dynamic's time steps. itl4 25 and 60 in place of 10 gave the same count as each other (83,562, on the netlist with the four-unit DAC diode, where the deck without them was not run). The clean-clone CI run of e4d4b16 then took 2620 s of wall time, with dynamic at 1243 s (README, CI times).
 
   Figures before and after, on the same netlist, with the Newton iterations of our runs. The before figures of sha_line, residue and the comparator samples come from the clean-clone CI run at ce4bfdf behind the README's results, the rest from our runs:
 
@@ -253,6 +256,8 @@ The offset bench's samples carry the same mismatch draws in the sha and stages 1
 The 20 samples of the offset bench at 27 °C (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --out build/drift/nominal`, then `benches/mismatch.py offset build/drift/nominal 20`) give an input-referred offset sigma of 1.88 uA (3.76 LSB) with a mean of +0.02 uA. Of that, the sha contributes 1.39 uA and stages 1 and 2 0.84 uA. The step sigma is 0.076 uA at +16 uA and 0.082 uA at −16 uA. The offset_sigma row (2 uA) is met and the 1.5 uA aim is not. Five of the 20 samples lie outside ±2 uA, which is the specification's ±4 LSB untrimmed offset: sample 4 (+3.50 uA), 8 (−3.06 uA), 12 (+2.35 uA), 13 (−2.33 uA) and 18 (+3.91 uA). The locked static_offset row, judged without mismatch, cannot see this.
 
 The sha's share was 0.89 uA in the earlier record of this bench (schematic sha, with the split sinks and the shared DAC line), and the stages' 0.88 uA. The stages' share is unchanged and the sha's is now 1.39 uA on the extracted sha. With 20 samples each, a ratio of 1.56 between two sigmas arises by chance in about 6% of pairs of runs with equal sigmas, so the rise is probably real. These runs do not separate the extraction and merged fingers from the simulator settings merged since, and a run of the same bench with `--schematic` would. Half of the 20 samples put more than 1 uA of offset on the sha, the specification's limit for the sha alone. That figure is the offset bench's split, not sha_line's best-fit offset.
+
+In the CI run on a clean clone of e4d4b16, after the sha's held bias lines, the four-unit DAC diode and the loop clamp were added, the same 20 samples at tt give an offset sigma of 1.19 uA and a DAC step sigma of 0.107 uA at +16 uA and 0.085 uA at −16 uA. The new devices change the mismatch values that each sample draws (sample 4's offset reads +0.58 uA, where it read +3.50 uA above), so the two sets of 20 samples are different draws and not the same parts before and after. The DAC step row (0.1 uA) is missed at +16 uA. Most of it is stage 1's unit against stage 2's: sample 2 makes a step of +0.25 uA, with +0.28 uA between the two stages' units. The units (two stacked 40.96/10 NMOS each) were sized for about 0.05 uA sigma each, so a difference of two units has about 0.07 uA, and 20 samples put the estimate between about 0.05 and 0.09 uA in 19 draws of 20. A figure of 0.107 uA says the units match worse than that, and the row is listed in signoff/pending until larger units are tried.
 
 ### Sample-and-hold alone
 
