@@ -15,7 +15,7 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from the CI run of `.ci/run` on a clean clone of commit e4d4b16 (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. The next commit, 7399d2a, only lists the DAC step sigma and the CI time in signoff/pending, and its own clean-clone CI run is named under CI times. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
+Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from the CI run of `.ci/run` on a clean clone of commit e4d4b16 (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. The next commit, 7399d2a, only lists the DAC step sigma and the CI time in signoff/pending. Its own clean-clone CI run gave the same tables, with keipipe SIGNOFF OPEN and sha SIGNOFF PASS. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -92,7 +92,7 @@ On a fresh machine two commands do all the set-up:
 | clkgen, lshift, bias | 3 each | 1 to 22 | not printed (no rusage line) |
 | planted clock fault (clkgen at three corners) | 1 | 53 | not printed |
 
-The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The longest single run is the dynamic bench at tt, 1243 s, which misses the 20 minutes aimed at by 43 s, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU (doc/design_notes.md, entry on where the CI time went). Its time goes to the 15 ns after each clock edge, where a larger step limit moved SINAD by 0.17 dB.
+The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of the next commit, 7399d2a, ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s). The longest single run is the dynamic bench at tt, 1243 s, which misses the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU (doc/design_notes.md, entry on where the CI time went). Its time goes to the 15 ns after each clock edge, where a larger step limit moved SINAD by 0.17 dB.
 
 ## Repository
 
