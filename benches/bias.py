@@ -24,7 +24,7 @@ def main(folder, vdd):
     names = [f"i(v{name})" for name in BLOCKS + list(THRESHOLDS) + ["dacread"]]
     time, columns = read_wrdata(folder / "bias.dat", ["v(vdd)"] + names)
 
-    # Currents are read over 100 ns, 2 us after the supply has ramped up.
+    # Currents are read over 100 ns, 1.8 us after the supply ramp ends.
     def current(name):
         return average(time, columns[f"i(v{name})"], *READ)
 
@@ -34,7 +34,7 @@ def main(folder, vdd):
     print_figure("threshold_error_pct", worst(thresholds))
     print_figure("dac_error_pct", 100 * (current("dacread") / DAC_UNIT - 1))
 
-    # The read ten periods after vdd is up carries the sample taken five periods after it.
+    # DAC unit five periods after vdd is up, against its own settled current
     print_figure("dac_wake_error_pct", wake_error_pct(
         time, columns["v(vdd)"], columns["i(vdacread)"], vdd, WAKE_DELAY, SETTLED))
 

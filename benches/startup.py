@@ -8,6 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from analysis.converter import CODE_BITS  # noqa: E402
 from analysis.pipeline import PERIOD  # noqa: E402
+from analysis.powerup import supply_reached  # noqa: E402
 from analysis.settling import settled_code, settling_periods  # noqa: E402
 from analysis.waves import (MeasurementError, codes_from_bits, falling_edges, logic_levels,  # noqa: E402
                             print_figure, read_wrdata, rising_edges, sample_at)
@@ -22,10 +23,7 @@ def main(folder, vdd):
     core = float(clock.max())
 
     # vdd reaches its corner value
-    reached = rising_edges(time, columns["v(vdd)"], SUPPLY_SHARE * vdd)
-    if reached.size == 0:
-        raise MeasurementError(f"vdd never reaches {SUPPLY_SHARE:.0%} of {vdd} V")
-    powered = reached[0]
+    powered = supply_reached(time, columns["v(vdd)"], vdd, SUPPLY_SHARE)
 
     # The codes are read at every falling edge of clk, half a period after they change. The
     # clock stop is the one gap of more than two periods between falling edges.
