@@ -7,16 +7,18 @@ XMsinkp vbp ibias vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68
 XMsinkc vcasp ibias vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 * Sits on the filtered tail gate, so that the held side's PMOS cascode line misses the input's kicks
 XMsinkch vcasph biasvi vss vss sg13_hv_nmos w=7u l=2u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-* 10/2 sources for 10 uA at 0.3 V saturation voltage
+* 10/2 sources for 10 uA at 0.3 V saturation voltage, four of them for the 40 uA of vref
 XMbp vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMsrcref vref vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XMsrcref vref vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 XMsrccas vcasn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMsrccash vcasnh vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * CM REFERENCE
-* Replica of four I-V fingers at their current density, on 46 kOhm so that the tails sit near 0.46 V
-XMrefdiode vref vref rtail vss sg13_hv_nmos w=64u l=2u ng=4 ad=12.16p as=16.96p pd=65.52u ps=98.12u
-XRtail rtail vss vss rppd w=0.5u l=89.5u
+* Replica of sixteen I-V fingers at their current density, on 11.5 kOhm so that the tails sit near
+* 0.46 V. At 10 uA on 46 kOhm vref and the inputs' common mode settled with about 200 ns after
+* power-up, and a drifting input common mode upset the codes for ten periods.
+XMrefdiode vref vref rtail vss sg13_hv_nmos w=256u l=2u ng=16 ad=48.64p as=53.44p pd=262.1u ps=294.7u
+XRtail rtail vss vss rppd w=0.5u l=22.4u
 * 2 pF keeps the sense pair's gate coupling off vref. Drawn as two units, each half the capacitance
 * of one 36.5 um square with its perimeter.
 XCref1 vref vss cap_cmim w=25.79u l=25.79u

@@ -269,3 +269,13 @@ and a part named there is not built yet.
      - minor
      - None. The bench errs on the safe side.
      - stability
+   * - 32
+     - At slow the codes came within one code of the settled code 10.58 periods after vdd, over the
+       10 allowed. The held side's PMOS cascode line, which slewed for about 600 ns, was taken for
+       the cause, but a four times stronger replica on it changed no code.
+     - serious
+     - The sha's common-mode reference vref settled with about 200 ns after power-up (10 uA into
+       46 kOhm and 2 pF), and the inputs' common mode followed it. Its replica now runs 40 uA into
+       a quarter of the resistance, and the start-up row at slow reads 8.58 periods on the
+       extracted sha (doc/design_notes.md).
+     - startup (row startup_periods) at tt, slow and fast

@@ -34,7 +34,7 @@ set ref_units 2
 set filter_units 2
 
 # rppd lengths (w = 0.5)
-array set resistor {Rtail 89.5 Rcas 147 Rcasp 146 Rcash 147 Rcasph 146 Rfilt 64}
+array set resistor {Rtail 22.4 Rcas 147 Rcasp 146 Rcash 147 Rcasph 146 Rfilt 64}
 
 # GENERATOR GEOMETRY
 # Measured from the kit's MOS generator with a guard ring: finger pitch, the guard ring's
@@ -140,9 +140,9 @@ set rows [list \
                  {dummy loadc 2} {loadcp loadc 4 inp vcasp loadcp} {loadcn loadc 4 inn vcasp loadcn}
                  {loadcn loadc 4 inn vcasp loadcn} {loadcp loadc 4 inp vcasp loadcp} {dummy loadc 2}} \
     pmisc  up   {{casph casp 2 vcasph vcasph rcasph} {casp casp 2 vcasp vcasp rcasp} {srccash src 1 vcasnh vbp vdd}
-                 {srccas src 1 vcasn vbp vdd} {bp src 1 vbp vbp vdd} {srcref src 1 vref vbp vdd}
+                 {srccas src 1 vcasn vbp vdd} {bp src 1 vbp vbp vdd} {srcref src 4 vref vbp vdd}
                  {fix fix 7 loopout vbp vdd} {lddiode lddiode 6 loopout loopout vdd}} \
-    nmisc  down {{refdiode refdiode 4 vref vref rtail} {casdiode casdiode 2 vcasn vcasn rcas}
+    nmisc  down {{refdiode refdiode 16 vref vref rtail} {casdiode casdiode 2 vcasn vcasn rcas}
                  {casdiodeh casdiode 2 vcasnh vcasnh rcash} {gap 2}
                  {dummy sense 2} {sensep sense 4 vdd inp atail} {refp sense 4 loopout vref atail}
                  {sensen sense 4 vdd inn atail} {refn sense 4 loopout vref atail} {refn sense 4 loopout vref atail}

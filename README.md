@@ -36,7 +36,7 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.56 dB | tt |
 | Power while converting | at most 37 mW | 35.19 mW | tt, 3.3 V |
-| Periods from power-up until the codes stay within one code | at most 10 | **10.58, missed** | slow (7.57 at tt, 5.57 at fast) |
+| Periods from power-up until the codes stay within one code | at most 10 | 8.58 | slow (6.57 at tt and fast), runs after the CI run, below |
 | Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | 0.5 | tt, slow, fast |
 | Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.19 uA | tt, 20 mismatch samples |
 | DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | **0.107, missed**, and 0.085 uA | tt, 20 mismatch samples |
@@ -47,7 +47,9 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 | DAC unit 500 ns after vdd is up, against its settled current | within ±0.5% | +0.20% | fast |
 
-The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.19 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). With these draws the DAC step sigma at +16 uA is 0.107 uA, over its limit, where the earlier draws gave 0.076 uA. signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the start-up at slow, where the held side's own PMOS cascode line of the sha slews down for about 600 ns after power-up, the DAC step sigma, the CI time, the static rows at the ss, 85 °C, 2.7 V crossing (outside CI), and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
+The start-up figures come from `signoff sim signoff/keipipe.toml startup --corner slow` (and tt, fast) on the extracted sha after its common-mode reference was made faster, where the CI run above read 10.58 periods at slow (doc/design_notes.md, Start-up at slow). The same change leaves the sha rows of sha.toml within 0.002 uA and 0.001% and the lowest loop margin at 67.6° (stability at slow).
+
+The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.19 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). With these draws the DAC step sigma at +16 uA is 0.107 uA, over its limit, where the earlier draws gave 0.076 uA. signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the DAC step sigma, the CI time, the static rows at the ss, 85 °C, 2.7 V crossing (outside CI), and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
 
 ![Layout of the sha](doc/sha_layout.png)
 
