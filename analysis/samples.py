@@ -58,6 +58,15 @@ def trip_point(inputs, decisions):
     return float((lower + upper) / 2), float(max(band, 0.0))
 
 
+def crossing_gap(inputs, trip):
+    """Distance between the nearest inputs read below and above a trip point."""
+    inputs = np.asarray(inputs, dtype=float)
+    below, above = inputs[inputs < trip], inputs[inputs > trip]
+    if below.size == 0 or above.size == 0:
+        raise MeasurementError("no input on one side of the trip point")
+    return float(above.min() - below.max())
+
+
 def errors_against_last(values, least=3):
     """Each value but the last, less the last, for a record that settles towards its end."""
     values = np.asarray(values, dtype=float)

@@ -6,17 +6,18 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from analysis.samples import last_of_each_step, trip_point  # noqa: E402
-from analysis.waves import (falling_edges, logic_levels, next_after, print_figure,  # noqa: E402
-                            read_wrdata, rising_edges, sample_at)
+from analysis.samples import crossing_gap, last_of_each_step, trip_point  # noqa: E402
+from analysis.waves import (MeasurementError, falling_edges, logic_levels,  # noqa: E402
+                            next_after, print_figure, read_wrdata, rising_edges, sample_at)
 
 THRESHOLD_UA = 16.0
 STEP_UA = 0.5
+PASSES = ("comparator_coarse.dat", "comparator_fine.dat")
 
 
-def main(folder):
+def decisions(path):
     names = ["v(ph)", "@iinp[current]", "@iinn[current]", "v(hi)", "v(lo)"]
-    time, columns = read_wrdata(folder / "comparator.dat", names)
+    time, columns = read_wrdata(path, names)
     phase = columns["v(ph)"]
     supply = float(phase.max())
 
@@ -31,11 +32,24 @@ def main(folder):
     hi = logic_levels(sample_at(time, columns["v(hi)"], reads), supply)
     lo = logic_levels(sample_at(time, columns["v(lo)"], reads), supply)
 
-    # The ramp rests at its first step while the stage settles. Only its last decision counts.
+    # Each pass rests at its first step while the stage settles. Only its last decision counts.
     keep = last_of_each_step(inputs, STEP_UA)
-    upper, lower = keep & (inputs > 0), keep & (inputs < 0)
+    return inputs[keep], hi[keep], lo[keep]
+
+
+def main(folder):
+    passes = [decisions(folder / name) for name in PASSES]
+    inputs, hi, lo = (np.concatenate(parts) for parts in zip(*passes))
+
+    upper, lower = inputs > 0, inputs < 0
     trip_hi, band_hi = trip_point(inputs[upper], hi[upper])
     trip_lo, band_lo = trip_point(inputs[lower], lo[lower])
+
+    # The fine pass must have read the crossing that the coarse pass found.
+    for trip, side in ((trip_hi, upper), (trip_lo, lower)):
+        if crossing_gap(inputs[side], trip) > STEP_UA * 1.1:
+            raise MeasurementError(f"the trip point at {trip:+.2f} uA is not read in {STEP_UA} uA steps")
+
     # A statistic over samples takes one value a sample, so the lo comparator has a name of
     # its own.
     print_figure("offset_ua", trip_hi - THRESHOLD_UA)

@@ -3,7 +3,8 @@ import unittest
 import numpy as np
 
 from analysis.lines import line_figures, segment_gains
-from analysis.samples import errors_against_last, held_samples, last_of_each_step, trip_point
+from analysis.samples import (crossing_gap, errors_against_last, held_samples, last_of_each_step,
+                              trip_point)
 from analysis.waves import MeasurementError
 
 
@@ -67,6 +68,28 @@ class TripPoint(unittest.TestCase):
         inputs = np.arange(8.0, 25.0)
         with self.assertRaises(MeasurementError):
             trip_point(inputs, inputs < 17.2)
+
+
+class CrossingGap(unittest.TestCase):
+    def test_coarse_and_fine_passes(self):
+        inputs = np.concatenate((np.arange(8.0, 25.0, 2.0), np.arange(13.0, 17.5, 0.5)))
+        trip, _ = trip_point(inputs, inputs > 15.2)
+        self.assertEqual(trip, 15.25)
+        self.assertEqual(crossing_gap(inputs, trip), 0.5)
+
+    def test_coarse_pass_alone_is_wider(self):
+        inputs = np.arange(8.0, 25.0, 2.0)
+        self.assertEqual(crossing_gap(inputs, 15.0), 2.0)
+        self.assertEqual(crossing_gap(inputs[::-1], 15.0), 2.0)
+
+    def test_negative_side(self):
+        self.assertEqual(crossing_gap([-24.0, -17.0, -16.5, -8.0], -16.75), 0.5)
+
+    def test_one_side_missing_fails(self):
+        with self.assertRaises(MeasurementError):
+            crossing_gap([8.0, 10.0], 12.0)
+        with self.assertRaises(MeasurementError):
+            crossing_gap([], 12.0)
 
 
 class Figures(unittest.TestCase):
