@@ -49,15 +49,17 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(clk) @ipd[current] i(vinp) i(vinn) i(voutp) i(voutn) v(hi1) v(lo1)
-* The block benches keep the first cut's tolerances. At ngspice's defaults their figures agree
-* within 0.0002 uA and 0.001%, but sha_line at 2.7 V stopped 6 ns after a fall of clk, where
-* ngspice named clk (doc/design_notes.md).
-option reltol=1e-4 trtol=20
+* The block benches keep the first cut's truncation tolerance, the product of reltol and trtol
+* (0.002). At ngspice's defaults (0.007) sha_line at 2.7 V stopped 6 ns after a fall of clk,
+* where ngspice named clk (doc/design_notes.md). Taken as reltol 1e-3 and trtol 2 rather than
+* 1e-4 and 20, and with 2 ns steps in the pseudo-transient below, it took 8% fewer Newton
+* iterations.
+option reltol=1e-3 trtol=2
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
 * sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it
-* (doc/design_notes.md), so it keeps 1 ns steps.
-optran 0 0 0 1n 3u 0
+* (doc/design_notes.md). It takes 2 ns steps, as dynamic and offset do.
+optran 0 0 0 2n 3u 0
 * A 4 ns step limit in place of the 1 ns output step lets the step grow between clock edges.
 tran 1n 4080n 0 4n
 rusage all
