@@ -76,7 +76,7 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-`.ci/run` took 2620 s of wall time on 8 cores on the clean clone of e4d4b16, below the first cut's 2868 s and above the 30 minutes aimed at. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within that CI run and its CPU time from ngspice's rusage (the post scripts take under a second):
+`.ci/run` took 2620 s of wall time on 8 cores on the clean clone of e4d4b16, below the first cut's 2868 s and above the 30 minutes aimed at, and 2644 s on that of 7678cc6. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within the CI run of e4d4b16 and its CPU time from ngspice's rusage (the post scripts take under a second):
 
 | Bench | Runs in CI | Wall time a run (s) | CPU time a run (s) |
 |---|---|---|---|
@@ -92,7 +92,17 @@ On a fresh machine two commands do all the set-up:
 | clkgen, lshift, bias | 3 each | 1 to 22 | not printed (no rusage line) |
 | planted clock fault (clkgen at three corners) | 1 | 53 | not printed |
 
-The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of the next commit, 7399d2a, ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s). The longest single run is the dynamic bench at tt, 1243 s, which misses the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU (doc/design_notes.md, entry on where the CI time went). Its time goes to the 15 ns after each clock edge, where a larger step limit moved SINAD by 0.17 dB.
+The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of 7399d2a ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s).
+
+Three benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, and sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2 with 2 ns steps in the pseudo-transient. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
+
+| Bench | Newton iterations a run, CI run of 7678cc6 | Newton iterations a run, now | CPU time a run in our runs (s) |
+|---|---|---|---|
+| comparator (40 samples) | 40,420 to 41,661 | 26,713 to 27,303 | 49 to 76 |
+| sha_line (5 runs) | 84,779 to 92,266 | 77,846 to 84,726 | 209 to 261 |
+| residue (5 runs) | 90,623 to 98,203 | 83,520 to 90,269 | 364 to 447 |
+
+Scaled by their iterations, the changes take about 1700 s from the CPU time of a CI run, which leaves about 19,000 s, so 8 cores still need about 2400 s. The longest single run is still the dynamic bench at tt, 1243 s in the CI run of e4d4b16 and 1350 s in that of 7678cc6 against the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
 
 ## Repository
 

@@ -166,6 +166,35 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 
   The comparator's trip points are read in 0.5 uA steps, so the same trip points mean that no decision changed. At 2.7 V and 3.6 V (tt) sha_line now reads a line error of 0.0112 and 0.0100 uA and residue a lowest gain of 1.99862 and 1.99928, where the earlier CI run's worst were 0.0110 uA and 1.9986, both at 2.7 V. The static deck is unchanged apart from the rusage line, and static at tt read the CI run's figures again (INL 0.925 LSB, offset −0.498 LSB, gain error −0.417%).
 
+- **Rejected time points of the dynamic run.** We ran the dynamic deck at tt cut to a 2.5 us transient (25 periods after the pseudo-transient) through `signoff sim` on a scratch configuration outside signoff/, on the extracted sha, while the machine ran six to eight simulations. As committed it took 30949 Newton iterations, 26480 of them in the transient, over 6751 time points of which 1849 were rejected.
+  - With itl4 at 25 in place of 10 the run took exactly the same iterations and time points, so no time point ran out of Newton iterations and every rejection comes from the truncation error.
+  - Without the logic (bridges and Icarus removed, the raw bits still loaded with 20 fF) it took 25377 transient iterations and rejected 1821 points, so the co-simulation costs 4% of the iterations and 28 of the rejections.
+  - In the dynamic record of the CI run of 7678cc6 (tt), 180 of the 200 accepted points a period lie in the 15 ns after each clock edge: 44 in the 3 ns after the rise of clk, 34 from 6 to 10 ns, 37 from 50 to 56 ns and 37 from 56 to 61 ns.
+  - A copy that stopped and resumed the transient every 0.5 ns in those windows over two periods found 18 rejections in the 3 ns after the rise, 17 from 4.5 to 7.5 ns, 24 from 50 to 54 ns and 19 from 55.5 to 60.5 ns, of 80. These are the edges of the phases, where one phase's switches turn off in every block at once and, after the non-overlap, the other's turn on. Each resume restarts the step small, so that run took twice the time points of an undisturbed one, and it shows where the rejections fall, not how many there are.
+
+  A rejected point costs about as many iterations as an accepted one (3.9 a point), so the rejections take about a quarter of dynamic's transient, and the logic's events a small part of it. They come from the truncation tolerance at the phase edges, which the latch entries above hold where it is, so the dynamic deck is unchanged. Its 74 periods, 64 samples after five that settle and five of latency, and its 3 us pseudo-transient, which a 1 us one could not replace (first entry of this section), are what the figure needs.
+- **Comparator trip points in two passes.** The single ramp of 0.5 uA steps over +8 to +24 uA and −24 to −8 uA took 68 periods. The bench now runs two transients of 21 periods each. The first steps 2 uA from +8 and from −24 uA, and the deck counts the decisions read as 0 on each side. After alterparam and reset the second steps 0.5 uA from 1 uA below the last 2 uA step read as 0 to 1 uA above the first read as 1. The post takes the decisions of both passes together and fails when the nearest inputs on either side of a trip point are more than 0.5 uA apart. Over the 40 samples at tt (`signoff sim signoff/keipipe.toml comparator --samples 40 -j 2`, schematic) every sample read the same trip points and chatter as the CI run of 7678cc6 (sigma 1.489 uA at +16 uA and 1.687 uA at −16 uA, chatter 0 in every sample), in 26713 to 27303 Newton iterations a sample against 41062 on average, and 49 to 76 s of CPU against 91 s on average in that CI run. Two first attempts failed, and the post's check caught both:
+  - ngspice drops the save list at reset, and a source's current that is not saved then reads as its last value, so the second pass recorded a constant input. The deck saves its vectors again after reset.
+  - A condition of if loses its spaces, so `time gt read_hi` became an unknown vector and every decision read as 0 (eight samples). Each level is now taken by let first.
+- **Block benches at reltol 1e-3 and trtol 2.** sha_line and residue ran gear at reltol 1e-4 and trtol 20. The product of the two sets the truncation tolerance, and with it the time steps across a regenerating latch (entry on a latch's regeneration above), while reltol alone sets how far Newton iterates. At reltol 1e-3 and trtol 2, with 2 ns steps in the pseudo-transient as in dynamic and offset, the time points stayed within 1% of the CI run's and the iterations fell by about 8%, 40 to 50% of that in the pseudo-transient. We ran every condition that CI runs (`signoff sim CONFIG sha_line --corner tt,slow,fast`, then `--corner tt --at vdd=2.7,3.6`, and the same for residue, with a scratch configuration outside signoff/ whose benches point at copies of the decks with the new settings, extracted sha), against the CI run of 7678cc6 on the same netlist. Our runs took 209 to 261 s of CPU for sha_line and 364 to 447 s for residue while the machine ran six to eight simulations.
+
+| Bench, condition | Figures, CI run of 7678cc6 | Figures, reltol 1e-3 and trtol 2 | Newton iterations |
+|---|---|---|---|
+| sha_line, tt | 0.013227 uA, −0.01473%, −0.081420 uA | 0.013271 uA, −0.01429%, −0.081351 uA | 92238, 84470 |
+| sha_line, slow | 0.012668 uA, −0.06572%, −0.061580 uA | 0.012457 uA, −0.06550%, −0.061721 uA | 91066, 83428 |
+| sha_line, fast | 0.022638 uA, +0.03390%, −0.080186 uA | 0.022850 uA, +0.03413%, −0.080253 uA | 88727, 81759 |
+| sha_line, tt, 2.7 V | 0.016755 uA, −0.04865%, −0.064345 uA | 0.016963 uA, −0.04844%, −0.064340 uA | 84779, 77846 |
+| sha_line, tt, 3.6 V | 0.013900 uA, +0.00179%, −0.091615 uA | 0.014257 uA, +0.00233%, −0.091622 uA | 92266, 84726 |
+| residue, tt | 2.00042, 1.99919, 2.00027 | 2.00041, 1.99921, 2.00028 | 96885, 89387 |
+| residue, slow | 1.99969, 1.99866, 1.99955 | 1.99968, 1.99862, 1.99953 | 98203, 90233 |
+| residue, fast | 2.00130, 1.99988, 2.00123 | 2.00129, 1.99987, 2.00121 | 92474, 85648 |
+| residue, tt, 2.7 V | 1.99987, 1.99865, 1.99974 | 1.99988, 1.99865, 1.99972 | 90623, 83520 |
+| residue, tt, 3.6 V | 2.00054, 1.99931, 2.00040 | 2.00055, 1.99930, 2.00042 | 98148, 90269 |
+
+  The sha_line figures are line error, gain error and offset, and the residue figures stage 1's gains in its three segments. No figure moved by more than 0.0004 uA, 0.0006% or 0.00004. sha.toml runs the same sha_line deck on the same extracted netlist, and its three runs in the CI run of 7678cc6 printed exactly the figures of keipipe.toml's.
+
+  The start-up bench runs trapezoidal integration at reltol 1e-4 and trtol 20 (xtrtol 20). At reltol 1e-3 and trtol 2 it took 55783 Newton iterations at tt against 58097, 4% fewer, and read 7.5746 and 0.5 periods against 7.5746 and 0.49999 (`signoff sim` at tt, extracted sha). That saving did not justify runs at slow and fast, so the bench keeps its settings.
+
 ## Crossings
 
 The locked corners pair ss with −40 °C, 2.7 V and wcs passives, and ff with 85 °C, 3.6 V and bcs passives. We ran each block's shortest bench once at the other crossings that the specification's ranges allow, with vddd following vdd as in the locked corners (1.08 V at 2.7 V, 1.32 V at 3.6 V). `make crossings` runs `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2` for clkgen, lshift, bias, comparator, residue and sha_line, at the locked slow corner and at the six corners of records/crossings.toml:
