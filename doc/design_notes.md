@@ -170,9 +170,9 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
   - With itl4 at 25 in place of 10 the run took exactly the same iterations and time points, so no time point ran out of Newton iterations and every rejection comes from the truncation error.
   - Without the logic (bridges and Icarus removed, the raw bits still loaded with 20 fF) it took 25377 transient iterations and rejected 1821 points, so the co-simulation costs 4% of the iterations and 28 of the rejections.
   - In the dynamic record of the CI run of 7678cc6 (tt), 180 of the 200 accepted points a period lie in the 15 ns after each clock edge: 44 in the 3 ns after the rise of clk, 34 from 6 to 10 ns, 37 from 50 to 56 ns and 37 from 56 to 61 ns.
-  - A copy that stopped and resumed the transient every 0.5 ns in those windows over two periods found 18 rejections in the 3 ns after the rise, 17 from 4.5 to 7.5 ns, 24 from 50 to 54 ns and 19 from 55.5 to 60.5 ns, of 80. These are the edges of the phases, where one phase's switches turn off in every block at once and, after the non-overlap, the other's turn on. Each resume restarts the step small, so that run took twice the time points of an undisturbed one, and it shows where the rejections fall, not how many there are.
+  - A copy that stopped and resumed the transient every 0.5 ns in those windows over two periods found 18 rejections in the 3 ns after the rise, 17 from 4.5 to 7.5 ns, 24 from 50 to 54 ns and 19 from 55.5 to 60.5 ns, of 80. These are the edges of the phases, where one phase's switches turn off in every block at once and, after the non-overlap, the other's turn on. That run took twice the time points of an undisturbed one, so each resume seems to restart the step small, and it shows where the rejections fall, not how many there are.
 
-  A rejected point costs about as many iterations as an accepted one (3.9 a point), so the rejections take about a quarter of dynamic's transient, and the logic's events a small part of it. They come from the truncation tolerance at the phase edges, which the latch entries above hold where it is, so the dynamic deck is unchanged. Its 74 periods, 64 samples after five that settle and five of latency, and its 3 us pseudo-transient, which a 1 us one could not replace (first entry of this section), are what the figure needs.
+  If a rejected point costs as many iterations as an accepted one (3.9 a point on average), the rejections take about a quarter of dynamic's transient, and the logic's events a small part of that. They come from the truncation tolerance at the phase edges, which the latch entries above hold where it is, so the dynamic deck is unchanged. Its 74 periods, 64 samples after five that settle and five of latency, and its 3 us pseudo-transient, which a 1 us one could not replace (first entry of this section), are what the figure needs.
 - **Comparator trip points in two passes.** The single ramp of 0.5 uA steps over +8 to +24 uA and −24 to −8 uA took 68 periods. The bench now runs two transients of 21 periods each. The first steps 2 uA from +8 and from −24 uA, and the deck counts the decisions read as 0 on each side. After alterparam and reset the second steps 0.5 uA from 1 uA below the last 2 uA step read as 0 to 1 uA above the first read as 1. The post takes the decisions of both passes together and fails when the nearest inputs on either side of a trip point are more than 0.5 uA apart. Over the 40 samples at tt (`signoff sim signoff/keipipe.toml comparator --samples 40 -j 2`, schematic) every sample read the same trip points and chatter as the CI run of 7678cc6 (sigma 1.489 uA at +16 uA and 1.687 uA at −16 uA, chatter 0 in every sample), in 26713 to 27303 Newton iterations a sample against 41062 on average, and 49 to 76 s of CPU against 91 s on average in that CI run. Two first attempts failed, and the post's check caught both:
   - ngspice drops the save list at reset, and a source's current that is not saved then reads as its last value, so the second pass recorded a constant input. The deck saves its vectors again after reset.
   - A condition of if loses its spaces, so `time gt read_hi` became an unknown vector and every decision read as 0 (eight samples). Each level is now taken by let first.
