@@ -35,8 +35,9 @@ save v(clk) @ipd[current] v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) 
 * Stepping finds no operating point with the clocks made on chip, and its failed attempts can leave
 * NaN in the latches, so a 3 us pseudo-transient alone, at the starting levels of the
 * sources, settles it. Its latches start balanced, and in 10 ns steps one of them stopped it at
-* slow from the low-end start, so it keeps 1 ns steps here (doc/design_notes.md).
-optran 0 0 0 1n 3u 0
+* slow from the low-end start, so it takes 2 ns steps here, with which every corner ran through
+* and read the codes of 1 ns steps (doc/design_notes.md).
+optran 0 0 0 2n 3u 0
 * The bench reads codes, which trapezoidal integration resolves in a third fewer iterations than
 * gear. Its comparators seldom decide near balance, so it keeps ngspice's default trtol, which
 * ran every corner, where trtol 3 costs 40% more (doc/design_notes.md). A 5 ns step limit in

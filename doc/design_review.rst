@@ -150,9 +150,9 @@ and a part named there is not built yet.
        diodes. Figures moved by under 0.0001 uA and 0.001%. Step limits between clock edges,
        shorter pseudo-transient steps and a clock without breakpoints in the stop took CI to
        2620 s, and dynamic's single run of 1243 s still misses 20 minutes (signoff/pending).
-       The comparator's two passes and the block benches' reltol of 1e-3 at the same truncation
-       tolerance take about 1700 s more from the CPU time of a CI run, and move no figure by more
-       than 0.0004 uA.
+       The comparator's two passes, the block benches' reltol of 1e-3 at the same truncation
+       tolerance and static's 2 ns pseudo-transient steps take about 1900 s more from the CPU time
+       of a CI run, and move no figure by more than 0.0004 uA.
      - CI wall time and run times in the README
    * - 19
      - The block benches ran with trtol 20 and cshunt 30 fF and the converter benches with reltol

@@ -94,15 +94,16 @@ On a fresh machine two commands do all the set-up:
 
 The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of 7399d2a ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s).
 
-Three benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, and sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2 with 2 ns steps in the pseudo-transient. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
+Four benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, static read the same codes at every corner, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2, and the three take their pseudo-transient in 2 ns steps. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
 
 | Bench | Newton iterations a run, CI run of 7678cc6 | Newton iterations a run, now | CPU time a run in our runs (s) |
 |---|---|---|---|
 | comparator (40 samples) | 40,420 to 41,661 | 26,713 to 27,303 | 49 to 76 |
 | sha_line (5 runs) | 84,779 to 92,266 | 77,846 to 84,726 | 209 to 261 |
 | residue (5 runs) | 90,623 to 98,203 | 83,520 to 90,269 | 364 to 447 |
+| static (3 runs) | 53,488 to 55,331 | 49,961 to 51,992 | 802 to 885 |
 
-Scaled by their iterations, the changes take about 1700 s from the CPU time of a CI run, which leaves about 19,000 s, so 8 cores still need about 2400 s. The longest single run is still the dynamic bench at tt, 1243 s in the CI run of e4d4b16 and 1350 s in that of 7678cc6 against the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
+Scaled by their iterations, the changes take about 1900 s from the CPU time of a CI run, which leaves about 18,700 s, so 8 cores still need about 2340 s. No CI run has measured that yet. The longest single run is still the dynamic bench at tt, 1243 s in the CI run of e4d4b16 and 1350 s in that of 7678cc6 against the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
 
 ## Repository
 

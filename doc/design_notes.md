@@ -193,6 +193,8 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 
   The sha_line figures are line error, gain error and offset, and the residue figures stage 1's gains in its three segments. No figure moved by more than 0.0004 uA, 0.0006% or 0.00004. sha.toml runs the same sha_line deck on the same extracted netlist, and its three runs in the CI run of 7678cc6 printed exactly the figures of keipipe.toml's.
 
+  static took its pseudo-transient in 1 ns steps, because in 10 ns steps a latch left balanced stopped it at slow from the low-end start. With 2 ns steps it ran through at tt, slow and fast and read the same 40 codes as the CI run of 7678cc6 at each corner, so every figure is unchanged (INL 0, 1 and 1 LSB), in 51394, 51992 and 49961 Newton iterations against 54831, 55331 and 53488, and 802, 851 and 885 s of CPU in our runs (`signoff sim` with a copy of the deck, extracted sha).
+
   The start-up bench runs trapezoidal integration at reltol 1e-4 and trtol 20 (xtrtol 20). At reltol 1e-3 and trtol 2 it took 55783 Newton iterations at tt against 58097, 4% fewer, and read 7.5746 and 0.5 periods against 7.5746 and 0.49999 (`signoff sim` at tt, extracted sha). That saving did not justify runs at slow and fast, so the bench keeps its settings.
 
 ## Crossings
