@@ -94,7 +94,7 @@ On a fresh machine two commands do all the set-up:
 
 The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of 7399d2a ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s).
 
-Four benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, static read the same codes at every corner, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2, and the three take their pseudo-transient in 2 ns steps. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
+Four benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, static read the same codes at every corner, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2, and sha_line, residue and static take their pseudo-transient in 2 ns steps. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
 
 | Bench | Newton iterations a run, CI run of 7678cc6 | Newton iterations a run, now | CPU time a run in our runs (s) |
 |---|---|---|---|
