@@ -118,6 +118,16 @@ def moving_unit(inputs, residue, digits, first, second, slope):
     return float(dac / (2.0 * change))
 
 
+def gain_error(inputs, residues, digits):
+    """Relative gain error of a gain-2 stage from its residues, fitted within each digit.
+
+    A gain error of stage 2 makes a step of 32 uA times itself at each of stage 1's
+    transitions, because stage 1's DAC jump reaches the reading through it.
+    """
+    inputs, residues, digits = _arrays(inputs, residues, digits)
+    return common_slope(inputs, residues - 2.0 * inputs, digits) / 2.0
+
+
 def dac_units_at_transition(held, residue1, residue2, d1, d2, lower):
     """Units that stages 1 and 2 move where stage 1's digit goes from lower to lower + 1.
 

@@ -7,8 +7,8 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from analysis.codes import stage_digits  # noqa: E402
-from analysis.offset import (common_slope, dac_units_at_transition, step_at_transition,  # noqa: E402
-                             two_stage_reading, zero_input_error)
+from analysis.offset import (common_slope, dac_units_at_transition, gain_error,  # noqa: E402
+                             step_at_transition, two_stage_reading, zero_input_error)
 from analysis.waves import (MeasurementError, falling_edges, logic_levels, next_after,  # noqa: E402
                             print_figure, read_wrdata, rising_edges, sample_at)
 
@@ -75,6 +75,9 @@ def main(folder):
         stage1, stage2 = dac_units_at_transition(held, residue1, residue2, d1, d2, lower)
         print_figure(f"unit_step{suffix}_ua", stage2 - stage1)
         print_figure(f"dac_unit{suffix}_ua", stage1 - UNIT_UA)
+
+    # Stage 2's gain error reaches both steps as 32 uA times itself, with the opposite sign
+    print_figure("stage2_gain_error_pct", 100 * gain_error(residue1, residue2, d2))
 
 if __name__ == "__main__":
     main(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))

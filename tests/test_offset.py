@@ -4,8 +4,9 @@ import unittest
 
 import numpy as np
 
-from analysis.offset import (common_slope, dac_units_at_transition, drifts, printed_figure, sample_figures,
-                             step_at_transition, transition_pairs, two_stage_reading, zero_input_error)
+from analysis.offset import (common_slope, dac_units_at_transition, drifts, gain_error, printed_figure,
+                             sample_figures, step_at_transition, transition_pairs, two_stage_reading,
+                             zero_input_error)
 from analysis.waves import MeasurementError
 
 
@@ -112,6 +113,11 @@ class Steps(unittest.TestCase):
         self.assertAlmostEqual(hi, -0.1)
         self.assertAlmostEqual(lo, 0.0)
 
+    def test_stage_2_gain_error_is_a_step_at_both_transitions(self):
+        hi, lo = self.steps(self.inputs, second={"gain": 2.006})
+        self.assertAlmostEqual(hi, -0.096)
+        self.assertAlmostEqual(lo, -0.096)
+
     def test_input_order_does_not_matter(self):
         order = np.random.default_rng(3).permutation(self.inputs.size)
         self.assertEqual(self.steps(self.inputs[order], first={"unit_b": 32.3}),
@@ -166,6 +172,26 @@ class Units(unittest.TestCase):
         residue1 = np.array([20.0, 28.0, -28.0, -20.0])
         with self.assertRaises(MeasurementError):
             dac_units_at_transition(inputs, residue1, residue1, d1, np.zeros(4), 0)
+
+
+class GainError(unittest.TestCase):
+    inputs = Steps.inputs
+
+    def test_known_gain_errors_of_both_signs(self):
+        for gain, expected in ((2.006, 0.003), (1.99, -0.005)):
+            d1, residue = stage(self.inputs, unit_a=31.7, unit_b=32.4, gain=gain)
+            self.assertAlmostEqual(gain_error(self.inputs, residue, d1), expected)
+
+    def test_stage_2_gain_error_from_stage_1_residues(self):
+        d1, d2, residue1, residue2 = two_stages(self.inputs, first={"gain": 1.996}, second={"gain": 2.006})
+        self.assertAlmostEqual(gain_error(residue1, residue2, d2), 0.003)
+        self.assertAlmostEqual(gain_error(self.inputs, residue1, d1), -0.002)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(MeasurementError):
+            gain_error([1.0, 2.0], [2.0], [0, 0])
+        with self.assertRaises(MeasurementError):
+            gain_error([1.0, 2.0], [2.0, np.nan], [0, 0])
 
 
 class Drift(unittest.TestCase):
