@@ -42,9 +42,9 @@ xb40_2 b40_m1 dac b40_m2 0 sg13_hv_nmos w=81.92u l=10u ng=32 ad=15.5648p as=16.3
 xb40_3 b40_m2 dac b40_m3 0 sg13_hv_nmos w=81.92u l=10u ng=32 ad=15.5648p as=16.3328p pd=94.08u ps=99.8u
 xb40_4 b40_m3 dac 0 0 sg13_hv_nmos w=81.92u l=10u ng=32 ad=15.5648p as=16.3328p pd=94.08u ps=99.8u
 
-* V-I TO I-V RATIO
-* One I-V diode at 96 uA and the two V-I devices that copy it, as in a doubler side. The V-I
-* drains sit at 1.2 V, near the diode's own drain.
+* V-I TO I-V GAIN
+* One I-V diode and the two V-I devices that copy it, as in a doubler side. Its input steps from
+* 96 to 112 uA, a quarter of stage 2's swing. The V-I drains sit at 1.2 V, near the diode's own.
 iiv vdd iv 96u
 xiv iv iv 0 0 sg13_hv_nmos w=48u l=3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 vvi1 vi_drain vi1 0
@@ -53,9 +53,9 @@ vvi2 vi_drain vi2 0
 xvi2 vi2 iv 0 0 sg13_hv_nmos w=48u l=3u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 vvi_drain vi_drain 0 1.2
 
-* OUTPUT MIRROR
-* One side's 240/2 pair at 224 uA, the held 192 uA and one DAC unit. The output drain sits at
-* the input's gate voltage.
+* OUTPUT MIRROR GAIN
+* One side's 240/2 pair, whose input steps from 224 to 256 uA as a DAC unit moves onto it. The
+* output drain sits 1.2 V below vdd, near the input's own.
 imirror mirror_in 0 224u
 xmin mirror_in mirror_in vdd vdd sg13_hv_pmos w=240u l=2u ng=8 ad=45.6p as=54.6p pd=243.04u ps=303.64u
 vmout mirror_drain mirror_out 0
@@ -64,30 +64,32 @@ vmirror_drain mirror_drain 0 {vdd-1.2}
 
 .control
 set num_threads=1
+
+* UNITS
 op
 let pair20 = 1e6*(i(va20) - i(vb20))
 let pair30 = 1e6*(i(va30) - i(vb30))
 let pair40 = 1e6*(i(va40) - i(vb40))
 let unit20 = 1e6*i(va20)
 let unit40 = 1e6*i(va40)
-let gate = v(dac)
-let vi_ratio_pct = 100*((i(vvi1) + i(vvi2))/192u - 1)
-let mirror_ratio_pct = 100*(-i(vmout)/224u - 1)
-let iv_gate = v(iv)
-let mirror_gate = v(mirror_in)
 echo "unit20_ua = $&unit20"
 echo "unit40_ua = $&unit40"
 echo "pair20_ua = $&pair20"
 echo "pair30_ua = $&pair30"
 echo "pair40_ua = $&pair40"
-echo "gate_v = $&gate"
-echo "vi_ratio_pct = $&vi_ratio_pct"
-echo "mirror_ratio_pct = $&mirror_ratio_pct"
+let gate = v(dac)
+let iv_gate = v(iv)
+let mirror_gate = v(mirror_in)
+let vi_low = i(vvi1) + i(vvi2)
+let mirror_low = -i(vmout)
+set gate_before = $&gate
 set iv_before = $&iv_gate
 set mirror_before = $&mirror_gate
-set gate_before = $&gate
+set vi_before = $&vi_low
+set mirror_out_before = $&mirror_low
 
-* gm/I of the line from a 1% step of its current, for the Pelgrom estimate
+* GM/I
+* From a 1% step of each current, for the Pelgrom estimate
 alter iline dc = 129.28u
 alter iiv dc = 96.96u
 alter imirror dc = 226.24u
@@ -98,5 +100,16 @@ let mirror_gm_over_i = 0.01/($mirror_before - v(mirror_in))
 echo "gm_over_i_per_v = $&gm_over_i"
 echo "iv_gm_over_i_per_v = $&iv_gm_over_i"
 echo "mirror_gm_over_i_per_v = $&mirror_gm_over_i"
+
+* GAINS
+* The change of the output against the change of the input, as a stage's gain sees it
+alter iline dc = 128u
+alter iiv dc = 112u
+alter imirror dc = 256u
+op
+let vi_gain_pct = 100*((i(vvi1) + i(vvi2) - $vi_before)/32u - 1)
+let mirror_gain_pct = 100*((-i(vmout) - $mirror_out_before)/32u - 1)
+echo "vi_gain_pct = $&vi_gain_pct"
+echo "mirror_gain_pct = $&mirror_gain_pct"
 .endc
 .end

@@ -81,6 +81,9 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Common-mode loop with the small sinks.** The loop sinks' transconductance fell from 0.34 to 0.05 mS. With a 5.1 kOhm, 10.4 pF lag network the crossover of stage 1's loop in hold fell from 83 to 18 MHz at tt and the lowest doubler margin rose to 76.6° (stability, slow). The stage-1 gains did not depend on it: a copy of the first cut with a third of its loop gain above the lag corner, and a copy of this design with 1.35 times the loop gain, gave gains within 0.00003 of their own references (residue at tt and at fast). The steps at stage 1's transitions did. At slow without mismatch the DAC step error was −0.087 and −0.148 uA at +16 and −16 uA, against −0.039 and −0.024 uA for the first cut (offset deck on copies). A copy with the old sinks and everything else new gave −0.024 and −0.004 uA, while a bigger DAC line capacitance (+19 pF) and make-before-break steering changed nothing, so the loop did not settle a stage's input between samples of very different size. 1.35 times the loop gain gave −0.031 and −0.045 uA, and 1.8 times −0.038 and −0.036 uA. The lag resistor is now 7.5 kOhm, and the lowest doubler margin is 69.1° (stage 1 in hold, slow; `signoff sim signoff/keipipe.toml stability --corner tt,slow,fast`, schematic).
 - **Stage gain up 0.03 to 0.07% with the split sinks.** The stage-1 gains at fast went from 2.0004, 1.99904 and 2.00033 (d = −1, 0, +1; first cut on a copy) to 2.00185, 1.99978 and 2.00115, and a copy with the old sinks and everything else new gave the first cut's figures. The old sink node had 138 kOhm at fast and the new one 1.9 MOhm, so the sink branch behind its cascode rose from about 6 to 90 MOhm against about 2 kOhm into the I-V diode. The old sinks took about 0.03% of the signal, and the new ones take almost none. The outer segments were already about 0.1% above the middle one, and now lie above 2.
 - **DAC steps followed each stage's own bias line.** Each stage's DAC units mirrored its own 10 uA line, whose PMOS mirror in the bias cell differs by about 0.7% sigma from line to line (doc/design_review.rst, row 15). One 32 uA line in the bias cell now feeds a diode built as a DAC unit, and its gate line (dac) feeds the units of all six stages. In the offset bench (20 samples, below) the error of stage 1's unit against 32 uA still has a sigma of 0.22 and 0.21 uA, the shared line's own error, which stage 2's units share, so it drops out of the steps, whose sigma is 0.062 and 0.084 uA. Every new device keeps at least 0.19 V beyond its saturation voltage at slow (operating point of the stability setup at 64 uA), the least being the DAC line's PMOS mirror in the bias cell, as in the other block lines.
+- **DAC step sigma over 0.1 uA, set by stage 1's output mirror and stage 2's gain.** On the netlist of e4d4b16 the offset bench's 20 samples give a step sigma of 0.1066 uA at +16 uA and 0.0846 uA at −16 uA (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --out build/off20_base` on 7678cc6, extracted sha), the figures of the CI run again. The DAC units are not the cause. Two of today's 20 um units differ by 0.0387 uA sigma over 30 DC samples against 0.042 uA from the kit's coefficients (DAC step budget, below), so they match as sized. At a transition of stage 1 its moving unit passes stage 1's output mirror and then stage 2's gain, while stage 2's two units, which move the other way, pass only stage 2's mirror. The step is therefore the mean of stage 2's units less stage 1's unit, less 32 uA times the gain error of stage 1's output mirror, less 32 uA times the gain error of stage 2's V-I pair against its I-V diode. Stage 2's mirror cancels, and stage 1's V-I pair does not enter.
+  A copy of the offset deck with 0 V sources at the sources of the mirror, DAC unit and pair devices of stages 1 and 2 reads each term in each sample. It keeps the devices and their draws, and its steps agree with the run above within 0.0002 uA. Over the 20 samples the units give a sigma of 0.043 and 0.041 uA at +16 and −16 uA, stage 1's mirror 0.072 uA, stage 2's gain 0.053 uA, and the rest (steering, settling and the bench's fits) 0.025 and 0.033 uA. Sample 2's step of +0.252 uA is +0.199 uA from stage 1's mirror, whose gain is 0.62% low, +0.056 uA from stage 2 and +0.021 uA from the units. The stage-2 gain error that offset.py now prints (stage2_gain_error_pct) holds stage 2's mirror as well, so it is not the last term alone.
+  Halving one term in every sample, as four times the gate area would, gives step sigmas of 0.098 and 0.084 uA for the units, 0.083 and 0.064 uA for stage 1's mirror, 0.071 and 0.058 uA for both, and 0.058 and 0.047 uA with stage 2's V-I pair as well. Longer units alone cannot bring the +16 uA step to 0.075 uA, and they would add gate to the DAC line, whose wake after power-up enters the start-up row, already missed at slow. We left the units and the line as they are. The fix lies in the doubler's output mirror in stage 1 and, for margin, its V-I pair in stage 2, as a parameter of the stage. A copy with stage 2's I-V and V-I devices at 96/6 and the same switches read stage-2 gain errors of −9.8% and −10.8% in its first two samples, because the held gates did not settle, so a larger pair needs larger switches as well.
 
 ## Clock generator and level shifter
 
@@ -257,7 +260,21 @@ The 20 samples of the offset bench at 27 °C (`signoff sim signoff/keipipe.toml 
 
 The sha's share was 0.89 uA in the earlier record of this bench (schematic sha, with the split sinks and the shared DAC line), and the stages' 0.88 uA. The stages' share is unchanged and the sha's is now 1.39 uA on the extracted sha. With 20 samples each, a ratio of 1.56 between two sigmas arises by chance in about 6% of pairs of runs with equal sigmas, so the rise is probably real. These runs do not separate the extraction and merged fingers from the simulator settings merged since, and a run of the same bench with `--schematic` would. Half of the 20 samples put more than 1 uA of offset on the sha, the specification's limit for the sha alone. That figure is the offset bench's split, not sha_line's best-fit offset.
 
-In the CI run on a clean clone of e4d4b16, after the sha's held bias lines, the four-unit DAC diode and the loop clamp were added, the same 20 samples at tt give an offset sigma of 1.19 uA and a DAC step sigma of 0.107 uA at +16 uA and 0.085 uA at −16 uA. The new devices change the mismatch values that each sample draws (sample 4's offset reads +0.58 uA, where it read +3.50 uA above), so the two sets of 20 samples are different draws and not the same parts before and after. The DAC step row (0.1 uA) is missed at +16 uA. Most of it is stage 1's unit against stage 2's: sample 2 makes a step of +0.25 uA, with +0.28 uA between the two stages' units. The units (two stacked 40.96/10 NMOS each) were sized for about 0.05 uA sigma each, so a difference of two units has about 0.07 uA, and 20 samples put the estimate between about 0.05 and 0.09 uA in 19 draws of 20. A figure of 0.107 uA says the units match worse than that, and the row is listed in signoff/pending until larger units are tried.
+In the CI run on a clean clone of e4d4b16, after the sha's held bias lines, the four-unit DAC diode and the loop clamp were added, the same 20 samples at tt give an offset sigma of 1.19 uA and a DAC step sigma of 0.107 uA at +16 uA and 0.085 uA at −16 uA. The new devices change the mismatch values that each sample draws (sample 4's offset reads +0.58 uA, where it read +3.50 uA above), so the two sets of 20 samples are different draws and not the same parts before and after. The DAC step row (0.1 uA) is missed at +16 uA. Sample 2 makes a step of +0.25 uA with +0.28 uA between the two stages' units as the bench prints them, but that figure carries both stages' output mirrors, and the units themselves match as sized. The doubler entry on the DAC step sigma splits the step into its terms, and the DAC step budget below gives the devices' own matching. The row is listed in signoff/pending.
+
+### DAC step budget
+
+records/step_budget.toml holds a DC deck (benches/step_budget.sp) of the devices that set stage 1's steps, each at its operating point, with 30 samples (`signoff sim records/step_budget.toml step_budget --samples 30 -j 1 --out build/budget_30`, 10 s). The DAC unit pairs sit on a gate line from a four-unit diode at 128 uA, with their drains at 0.8 V. The V-I gain is the change of two V-I devices' current for a 16 uA step of their I-V diode's, and the mirror gain the change of a 240/2 pair's output for a 32 uA step at 224 uA. gm/I is 3.60/V for the unit, 5.56/V for the I-V diode at 96 uA and 5.27/V for the mirror at 224 uA.
+
+| Figure | Sigma, 30 samples | From the kit's coefficients |
+|---|---|---|
+| Two 20 um units (two 40.96/10 in series each, today's) | 0.0387 uA | 0.042 uA |
+| Two 30 um units (three 61.44/10) | 0.0290 uA | 0.028 uA |
+| Two 40 um units (four 81.92/10) | 0.0199 uA | 0.021 uA |
+| V-I pair gain from its I-V diode, one side | 0.279% | |
+| Output mirror gain for a unit's step, one side | 0.250% | |
+
+The coefficients are 7 mV·um of threshold and 0.5%·um of current factor for hv NMOS, with 3 nm of width and length for every device whatever its size. For a 20 um unit they give 0.088% from the threshold, 0.018% from the current factor and 0.021% from the length, 0.030 uA a unit. The length term is 0.15% for each 2 um mirror device, which is why the mirror's gain matches worse than its 480 um² of gate suggests. The differential step takes the mean of a stage's two sides, so the two gains above enter it as 0.18% and 0.20%, and 32 uA times each is 0.057 and 0.063 uA. With the units' 0.034 uA that adds to 0.091 uA, against 0.107 and 0.085 uA from the offset bench.
 
 ### Sample-and-hold alone
 
