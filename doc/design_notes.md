@@ -82,6 +82,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Stage gain up 0.03 to 0.07% with the split sinks.** The stage-1 gains at fast went from 2.0004, 1.99904 and 2.00033 (d = −1, 0, +1; first cut on a copy) to 2.00185, 1.99978 and 2.00115, and a copy with the old sinks and everything else new gave the first cut's figures. The old sink node had 138 kOhm at fast and the new one 1.9 MOhm, so the sink branch behind its cascode rose from about 6 to 90 MOhm against about 2 kOhm into the I-V diode. The old sinks took about 0.03% of the signal, and the new ones take almost none. The outer segments were already about 0.1% above the middle one, and now lie above 2.
 - **DAC steps followed each stage's own bias line.** Each stage's DAC units mirrored its own 10 uA line, whose PMOS mirror in the bias cell differs by about 0.7% sigma from line to line (doc/design_review.rst, row 15). One 32 uA line in the bias cell now feeds a diode built as a DAC unit, and its gate line (dac) feeds the units of all six stages. In the offset bench (20 samples, below) the error of stage 1's unit against 32 uA still has a sigma of 0.22 and 0.21 uA, the shared line's own error, which stage 2's units share, so it drops out of the steps, whose sigma is 0.062 and 0.084 uA. Every new device keeps at least 0.19 V beyond its saturation voltage at slow (operating point of the stability setup at 64 uA), the least being the DAC line's PMOS mirror in the bias cell, as in the other block lines.
 - **DAC step sigma over 0.1 uA, set by stage 1's output mirror and stage 2's gain.** On the netlist of e4d4b16 the offset bench's 20 samples give a step sigma of 0.1066 uA at +16 uA and 0.0846 uA at −16 uA (`signoff sim signoff/keipipe.toml offset --samples 20 -j 2 --out build/off20_base` on 7678cc6, extracted sha), the figures of the CI run again. The DAC units are not the cause. Two of the present 20 um units differ by 0.0387 uA sigma over 30 DC samples against 0.042 uA from the kit's coefficients (DAC step budget, below), so they match as sized. At a transition of stage 1 its moving unit passes stage 1's output mirror and then stage 2's gain, while stage 2's two units, which move the other way, pass only stage 2's mirror. The step is therefore the mean of stage 2's units less stage 1's unit, less 32 uA times the gain error of stage 1's output mirror, less 32 uA times the gain error of stage 2's V-I pair against its I-V diode. Stage 2's mirror cancels, and stage 1's V-I pair does not enter.
+- **Stage 1's output mirror at 3 um, tried and taken back.** With stage 1's output mirror at 360/3 (a length parameter of the stage, the other stages at 240/2), the offset bench's 20 samples at tt gave step sigmas of 0.0892 and 0.0671 uA at +16 and −16 uA and an offset sigma of 1.29 uA (`signoff sim signoff/keipipe.toml offset --samples 20 -j 3`, extracted sha, on 40fdf36 with the change), within the 0.1 uA of the step rows. Residue at slow (gains 1.9985 to 1.9997, also at 2.7 and 3.6 V), stability at slow (67.6°), start-up at slow (8.58 periods) and static at slow kept their rows. Static at fast read the first code after the return from 160 uA two codes off, against the one code allowed and 0 before (`signoff sim signoff/keipipe.toml static --corner fast`, extracted sha), while INL and step recovery stayed at 1. The larger mirror carries 2.25 times the gate capacitance at the same overdrive, and the cause of the slower return was not traced in these runs. The mirror went back to 240/2, and the step row stays in signoff/pending.
   A copy of the offset deck with 0 V sources at the sources of the mirror, DAC unit and pair devices of stages 1 and 2 reads each term in each sample. It keeps the devices and their draws, and its steps agree with the run above within 0.0002 uA. Over the 20 samples the units give a sigma of 0.043 and 0.041 uA at +16 and −16 uA, stage 1's mirror 0.072 uA, stage 2's gain 0.053 uA, and the rest (steering, settling, second-order terms and the bench's fits) 0.025 and 0.033 uA. Sample 2's step of +0.252 uA is +0.199 uA from stage 1's mirror, whose gain is 0.62% low, +0.056 uA from stage 2 and +0.021 uA from the units. The stage-2 gain error that offset.py now prints (stage2_gain_error_pct) holds stage 2's mirror as well, so it is not the last term alone.
   Halving one term in every sample, as four times the gate area would, gives step sigmas of 0.098 and 0.084 uA for the units, 0.083 and 0.064 uA for stage 1's mirror, 0.071 and 0.058 uA for both, and 0.058 and 0.047 uA with stage 2's V-I pair as well. Longer units alone cannot bring the +16 uA step to 0.075 uA, and they would add gate to the DAC line, whose wake after power-up enters the start-up row, already missed at slow. We left the units and the line as they are. The fix lies in the doubler's output mirror in stage 1 and, for margin, its V-I pair in stage 2, as a parameter of the stage. Neither was changed here, because both move the signal path that the whole-converter rows judge.
   We tried both on scratch copies of the cells that scale the devices in one stage only. They keep the device count and so every sample's draws, with the mismatch of the scaled devices divided by the factor on their W and L. Stage 2's I-V and V-I devices at 96/6 with the same switches read stage-2 gain errors of −9.8% and −10.8% in the first two samples, because the held gates did not settle, so a larger pair needs larger switches as well. Stage 1's mirror at 480/4 made the steps +0.564 and +0.586 uA without mismatch (offset at tt, `--samples 0`), with stage 1's unit reading 0.69 uA low, against −0.016 and −0.005 uA for the design. At 360/3 (2.25 times the area) the same run reads −0.011 and −0.000 uA, and the per-sample split above, with stage 1's mirror term taken at two thirds, predicts step sigmas of 0.090 and 0.069 uA over the 20 samples, or 0.079 and 0.066 uA with 40 um units in stages 1 and 2 as well. With it the stage-1 gains at slow read 1.9997, 1.99854 and 1.99956 (residue on the copy, `--corner slow`), against 1.9987 at worst in the CI run. The copy's own offset run (`--samples 20 -j 2`, extracted sha) gives step sigmas of 0.0904 and 0.0680 uA, both within the 0.1 uA of the rows but not near 0.075 uA at +16 uA, and every sample lies within 0.015 uA of its prediction. The whole-converter benches were not run on it.
