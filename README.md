@@ -15,31 +15,31 @@ The sample-and-hold (sha) is the differential type that cancels clock feedthroug
 
 ## Results
 
-Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from the CI run of `.ci/run` on a clean clone of commit e4d4b16 (2026-12-21), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. The next commit, 7399d2a, only lists the DAC step sigma and the CI time in signoff/pending. Its own clean-clone CI run gave the same tables, with keipipe SIGNOFF OPEN and sha SIGNOFF PASS. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
+Every figure below is from ngspice on the kit's models with the correction logic co-simulated in Icarus. The sha is its drawn layout in every bench, including the rows that signoff labels as schematic: the netlist that Magic extracts from it (capacitance only, parallel fingers merged), build/pex/sha.spice. Every other block is its hand-written schematic with estimated wire loads. No figure comes from the model, which is not built yet. The figures come from the CI run of `.ci/run` on a clean clone of commit 9778b0d (2026-12-22), whose full tables are build/signoff/keipipe/spec/table.md and build/signoff/sha/spec/table.md. keipipe ended SIGNOFF OPEN, with every miss in signoff/pending, and sha SIGNOFF PASS. One bench at one corner is run with `signoff sim signoff/keipipe.toml BENCH --corner CORNER`.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| S/H line error over full scale | at most 0.25 uA | 0.0226 uA | fast |
+| S/H line error over full scale | at most 0.25 uA | 0.0227 uA | fast |
 | S/H gain error | within ±1% | −0.066% | slow |
-| S/H offset, at corners without mismatch | within ±1 uA | −0.081 uA | tt |
-| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0168 uA | tt, 2.7 V |
-| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9987 | slow |
-| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9987 | slow |
-| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9987 | tt, 2.7 V |
+| S/H offset, at corners without mismatch | within ±1 uA | −0.079 uA | fast |
+| S/H line error at 2.7 V and 3.6 V (typical process) | at most 0.25 uA | 0.0163 uA | tt, 2.7 V |
+| Stage-1 residue gain, each segment | 1.99 to 2.01 | 1.9986 | slow |
+| Stage-1 residue gain within 0.2% (stretch) | 1.996 to 2.004 | 1.9986 | slow |
+| Stage-1 residue gain at 2.7 V and 3.6 V (typical process) | 1.99 to 2.01 | 1.9986 | tt, 2.7 V |
 | Comparator offset sigma (+16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.49 uA | tt, 40 mismatch samples |
 | Comparator offset sigma (−16 uA threshold), read in 0.5 uA steps | at most 3 uA | 1.69 uA | tt, 40 mismatch samples |
-| Phase margin of every common-mode loop | at least 60° | 67.7° | slow, stage 1's doubler in hold at 128 uA |
-| INL, sixteen static points | at most 1 LSB | 1 LSB | slow and fast (0 at tt) |
+| Phase margin of every common-mode loop | at least 60° | 66.5° | fast (67.2° at tt, 67.6° at slow) |
+| INL, sixteen static points | at most 1 LSB | 1 LSB | tt, slow, fast |
 | Untrimmed offset / gain error, at corners without mismatch | ±4 LSB / ±2% | 0 LSB / 0% | tt, slow, fast |
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
 | Code one period after a full-scale step, against the code eight periods later | within 1 code | 1 | tt, slow, fast |
 | Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
 | SINAD near 1 MHz on transistors | at least 45 dB | 49.56 dB | tt |
-| Power while converting | at most 37 mW | 35.19 mW | tt, 3.3 V |
-| Periods from power-up until the codes stay within one code | at most 10 | 8.58 | slow (6.57 at tt and fast), runs after the CI run, below |
+| Power while converting | at most 37 mW | 35.30 mW | tt, 3.3 V |
+| Periods from power-up until the codes stay within one code | at most 10 | 8.58 | slow (6.57 at tt and fast) |
 | Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | 0.5 | tt, slow, fast |
-| Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.19 uA | tt, 20 mismatch samples |
-| DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | **0.107, missed**, and 0.085 uA | tt, 20 mismatch samples |
+| Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.41 uA | tt, 20 mismatch samples |
+| DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | **0.106, missed**, and 0.084 uA | tt, 20 mismatch samples |
 | Non-overlap of the phases | at least 2 ns | 4.03 ns | fast |
 | Shortest stretch with a phase's switches on | at least 40 ns | 42.6 ns | slow |
 | Level-shifter delay | at most 5 ns | 2.16 ns | slow |
@@ -47,9 +47,9 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 | DAC unit 500 ns after vdd is up, against its settled current | within ±0.5% | +0.20% | fast |
 
-The start-up figures come from `signoff sim signoff/keipipe.toml startup --corner slow` (and tt, fast) on the extracted sha after its common-mode reference was made faster, where the CI run above read 10.58 periods at slow (doc/design_notes.md, Start-up at slow). The same change leaves the sha rows of sha.toml within 0.002 uA and 0.001% and the lowest loop margin at 67.6° (stability at slow).
+The start-up row read 10.58 periods at slow in the CI runs before the sha's common-mode reference was made faster (doc/design_notes.md, Start-up at slow). The INL at tt now reads 1 LSB, where those runs read 0.
 
-The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.19 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). With these draws the DAC step sigma at +16 uA is 0.107 uA, over its limit, where the earlier draws gave 0.076 uA. signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the DAC step sigma, the CI time, the static rows at the ss, 85 °C, 2.7 V crossing (outside CI), and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
+The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.41 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). The DAC step sigma at +16 uA is 0.106 uA, over its limit. The DAC units match as sized, and most of the step comes from the gain of stage 1's output mirror and of stage 2's V-I pair. Stage 1's mirror at 3 um brought the step within its limit but made the return from over range two codes off at fast, so it was taken back (doc/design_notes.md, DAC step sigma). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the DAC step sigma, the CI time, the static rows at the ss, 85 °C, 2.7 V crossing (outside CI), and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
 
 ![Layout of the sha](doc/sha_layout.png)
 
@@ -78,34 +78,33 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-`.ci/run` took 2620 s of wall time on 8 cores on the clean clone of e4d4b16, below the first cut's 2868 s and above the 30 minutes aimed at, and 2644 s on that of 7678cc6. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within the CI run of e4d4b16 and its CPU time from ngspice's rusage (the post scripts take under a second):
+`.ci/run` took 2362 s of wall time on 8 cores on the clean clone of 9778b0d, below the first cut's 2868 s and above the 30 minutes aimed at. Earlier clean-clone runs took 2620, 3073 and 2644 s. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within the CI run of 9778b0d and its CPU time from ngspice's rusage (the post scripts take under a second):
 
 | Bench | Runs in CI | Wall time a run (s) | CPU time a run (s) |
 |---|---|---|---|
-| dynamic | 1 | 1243 | 1240 |
-| static | 3 | 854 to 871 | 850 to 868 |
-| startup | 3 | 830 to 835 | 826 to 832 |
-| residue | 5 | 407 to 514 | 405 to 512 |
-| sha_line (keipipe.toml) | 5 | 223 to 255 | 222 to 253 |
-| sha_line (sha.toml) | 3 | 273 to 560 | 261 to 314 |
-| offset | 20 | 216 to 264 | 213 to 263 |
-| comparator | 40 | 76 to 125 | 75 to 124 |
-| stability | 3 | 197 to 323 | not printed (AC analyses, no rusage line) |
-| clkgen, lshift, bias | 3 each | 1 to 22 | not printed (no rusage line) |
-| planted clock fault (clkgen at three corners) | 1 | 53 | not printed |
+| dynamic | 1 | 1142 | 1139 |
+| startup | 3 | 814 to 858 | 811 to 855 |
+| static | 3 | 723 to 757 | 719 to 754 |
+| residue | 5 | 381 to 432 | 379 to 431 |
+| sha_line (keipipe.toml) | 5 | 191 to 238 | 191 to 237 |
+| sha_line (sha.toml) | 3 | 219 to 511 | 218 to 240 |
+| offset | 20 | 223 to 292 | 222 to 290 |
+| comparator (two passes a sample) | 40 | 49 to 70 | 49 to 70 |
+| stability | 3 | 159 to 259 | not printed (AC analyses, no rusage line) |
+| clkgen, lshift, bias | 3 each | 2 to 30 | not printed (no rusage line) |
+| planted clock fault (clkgen at three corners) | 1 | 63 | not printed |
+| planted layout fault (sha's LVS) | 1 | 12 | not printed |
 
-The runs add up to about 20,600 s, so 8 cores need at least 2570 s for them. The clean-clone CI run of 7399d2a ran the same decks to the same figures in 3073 s, over the 2868 s, because every run took 15 to 20% more CPU time on the same machine (dynamic 1474 s, static 1008 to 1032 s, offset 241 to 300 s).
+The runs add up to about 18,200 s, against about 20,600 s in the CI run of e4d4b16. Since that run the comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2, and sha_line, residue and static take their pseudo-transient in 2 ns steps. Every run that CI makes of those benches was repeated before the change was kept: the comparator's 40 samples read the same trip points, static read the same codes at every corner, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md). Their Newton iterations, which compare better between runs than CPU times:
 
-Four benches have changed since. Every run that CI makes of them was repeated: the comparator's 40 samples read the same trip points, static read the same codes at every corner, and no figure of sha_line or residue moved by more than 0.0004 uA, 0.0006% or 0.00004 (doc/design_notes.md, entries on the comparator's two passes and the block benches at reltol 1e-3). The comparator reads its trip points in a 2 uA pass and a 0.5 uA pass around each crossing, sha_line and residue take their truncation tolerance as reltol 1e-3 and trtol 2, and sha_line, residue and static take their pseudo-transient in 2 ns steps. Their Newton iterations, which compare better between runs than CPU times, and the CPU times of our runs on this machine while it ran six to eight simulations:
+| Bench | Newton iterations a run, CI run of 7678cc6 | Newton iterations a run, after the change |
+|---|---|---|
+| comparator (40 samples) | 40,420 to 41,661 | 26,713 to 27,303 |
+| sha_line (5 runs) | 84,779 to 92,266 | 77,846 to 84,726 |
+| residue (5 runs) | 90,623 to 98,203 | 83,520 to 90,269 |
+| static (3 runs) | 53,488 to 55,331 | 49,961 to 51,992 |
 
-| Bench | Newton iterations a run, CI run of 7678cc6 | Newton iterations a run, now | CPU time a run in our runs (s) |
-|---|---|---|---|
-| comparator (40 samples) | 40,420 to 41,661 | 26,713 to 27,303 | 49 to 76 |
-| sha_line (5 runs) | 84,779 to 92,266 | 77,846 to 84,726 | 209 to 261 |
-| residue (5 runs) | 90,623 to 98,203 | 83,520 to 90,269 | 364 to 447 |
-| static (3 runs) | 53,488 to 55,331 | 49,961 to 51,992 | 802 to 885 |
-
-Scaled by their iterations, the changes take about 1900 s from the CPU time of a CI run, which leaves about 18,700 s, so 8 cores still need about 2340 s. No CI run has measured that yet. The longest single run is still the dynamic bench at tt, 1243 s in the CI run of e4d4b16 and 1350 s in that of 7678cc6 against the 20 minutes aimed at, so the CI time stays in signoff/pending. In our own runs with fewer simulations beside it the same deck took 1085 to 1157 s of CPU. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
+The longest single run is the dynamic bench at tt, 1139 s of CPU in this run, under 20 minutes, but 1240, 1474 and 1350 s in the three CI runs before it on the same deck, so its time depends on the machine's load and the CI time stays in signoff/pending. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
 
 ## Repository
 

@@ -57,7 +57,7 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
 - **Bias bench stopped before its first step.** The bias cell gained its dac port with the shared DAC line, but the bias bench still instantiated it without one, so ngspice stopped on too few nodes for the subcircuit at all seven crossings of `make crossings` (below). The fault lies in the deck, so it held at every corner. The bench now hangs the gates of eleven DAC units, lumped into one device, 300 fF of wire and a twelfth unit whose current it reads, with its drain at 0.8 V, on the line. `signoff sim signoff/keipipe.toml bias --corner tt,slow,fast` (schematic) then gives +0.200, +0.118 and +0.323% on the worst block line and +0.239, +0.131 and +0.510% on the worst threshold line. The DAC unit is still 0.99% low at tt and 1.34% low at fast 2 us after the ramp (doc/design_review.rst, case 26).
 - **DAC line slow after power-up.** The one 32 uA diode of the DAC reference held the gates of twelve more units (about 33 pF), and in a copy of the bias bench that also saves the line (`signoff sim` on a scratch configuration, schematic) its unit was still 31.3%, 36.7% and 31.0% low at tt, slow and fast 500 ns after vdd reached 99%, and 0.99%, 0.84% and 1.34% low 2 us after the ramp. The line first slews on the 32 uA and then settles with about 330 to 370 ns, more than the 280 ns that the diode's gm against the gate area predicts. The start-up bench hides this at mid-scale, where every stage decides 0. A scratch copy of it with the input at code 230's centre (115.25 uA) and the clock stop moved to 4.56 us, so that 34 periods are read before it, gave 16.57 periods from vdd to codes within one code of the settled 230 at slow (`signoff sim` on the scratch configuration, `--corner slow`, extracted sha). The diode is now four DAC units at 128 uA, at the units' density, so its gm is four times larger against 16 units of gate, and the line settles with about 100 ns. Its 4x PMOS source mirrors a PMOS diode of its own, built like the block lines' diode and fed by five threshold units, so the new 1280 um² of PMOS gate does not load vbp. vbpdac settles within 1 uV of vbp, so every new device sits at the operating point of the old source. With the source fed from vbp instead, the figures were the same to 0.001% (scratch copy at slow). At slow, 500 ns after vdd, two units gave −1.47%, three +0.018%, four +0.055%, six +0.026% and eight +0.023%. Beyond three units the error is the tail of an overshoot of 3 to 7% at the end of the ramp, while the PMOS gate line still lags vdd. We took four units to keep margin at tt and fast. The bias cell now draws 116 uA more at tt (346.7 against 462.9 uA from the bias bench's supply at 4 us, scratch copy), about 0.38 mW, so the power of 34.74 mW should rise to about 35.1 mW. The dynamic bench was not rerun. `signoff sim signoff/keipipe.toml bias --corner tt` (and slow, fast, each into its own folder, schematic) gives a DAC unit error of +0.121%, +0.055% and +0.202% 500 ns after vdd against its settled current (row bias_dac_wake_error, within ±0.5%), and +0.014%, −0.099% and +0.158% against 32 uA 2 us after the ramp. The +0.158% at fast is the settled ratio of the mirror chain. The old reference settles to +0.159% at fast too, once it has 5 us (scratch copy run to 10 us). The block and threshold lines moved by at most 0.002%. The start-up copy at code 230 now reads 8.56 periods at slow (settled code 230, restart 0.5 periods).
 - **Mid-scale start-up one period later with the faster DAC line.** The locked start-up bench at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha) now reads 9.56 periods against the 8.57 of the CI run before the change, still within the 10 allowed. The codes read 131, 131 and 130 at 6.6, 7.6 and 8.6 periods after vdd and 129 from 9.6 periods, against a settled 128. Those reads carry samples taken while the DAC unit overshoots its current by 3 to 7% at the end of the ramp (bias bench above), but at mid-scale the stages' DAC units sit at mid scale, so the overshoot reaches the codes only through the stages' common mode, and this path was not shown. With three units the overshoot at slow was under 0.2% (scratch copy of the bias bench), which is the next thing to try. At fast the same bench now reads 5.56 periods against 7.57 before (`--corner fast`, extracted sha, settled code 129, restart 0.5 periods), so the later period is particular to slow. It was not rerun at tt.
-- **Start-up at slow over its limit with both changes merged.** With the faster DAC line and the sha's own held bias lines together, the start-up bench at slow read 10.58 periods against 10 (CI run on a clean clone of e4d4b16, extracted sha). The first codes read 123, 132, 131 and 130 at 7.6 to 10.6 periods after vdd, for a settled 129, and with the input at code 230's centre 169, 254 and 219 before 230 (a scratch copy of the deck with that input). A first copy of the deck that saved the sha's bias lines showed the held side's PMOS cascode line vcasph slewing down from about 1.8 V on its 10 uA replica for about 600 ns after vdd, and we took that for the cause. It was not. Schematic copies of the deck at slow, run to 2.6 us (`signoff sim` on scratch configurations, `--corner slow`), read 131, 132, 131, 130 and 129 at 7.6 to 11.6 periods with the sha as it was, and 128, 132, 130, 130 and 129 with vcasph's replica at four times the current, which brought vcasph within 50 mV of its final value about 400 ns sooner. Saving the sha's common-mode reference showed the slow node. vref read 1.02, 1.15, 1.25, 1.30 and 1.34 V at 1.6 to 5.6 periods after vdd, against 1.387 V settled, so it settled with about 200 ns, and the inputs' common mode followed it 22 mV below. Its replica ran 10 uA into a diode and 46 kOhm with 2 pF of bypass. The inputs' capacitances turn that drift into code errors, but not through their imbalance alone: with 10 pF on the mid-scale input as well as on the photodiode's, the codes read 146, 140, 135, 132 and 131, further off than with the bench's 1 pF. The replica now runs 40 uA from four source units into a diode of sixteen I-V fingers and 11.5 kOhm, the same voltage at four times the current, which costs about 0.1 mW. In the schematic copy vref is then within 44 mV of its final value 1.6 periods after vdd, and the codes read 123, 129, 129, 129 and 128 from 7.6 periods, within one code of the settled 128 from 8.6 periods. The locked deck reads 8.58 periods at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha, settled code 128, restart 0.5 periods). With the new layout sha.toml ends SIGNOFF PASS (DRC clean, LVS match), and sha_line on the extracted netlist reads a line error of 0.0227 uA at fast, a gain error of −0.067% at slow and an offset of −0.079 uA at fast, against 0.0226 uA, −0.066% and −0.081 uA before (`signoff run signoff/sha.toml`). The vcasph replica stays at 10 uA.
+- **Start-up at slow over its limit with both changes merged.** With the faster DAC line and the sha's own held bias lines together, the start-up bench at slow read 10.58 periods against 10 (CI run on a clean clone of e4d4b16, extracted sha). The first codes read 123, 132, 131 and 130 at 7.6 to 10.6 periods after vdd, for a settled 129, and with the input at code 230's centre 169, 254 and 219 before 230 (a scratch copy of the deck with that input). A first copy of the deck that saved the sha's bias lines showed the held side's PMOS cascode line vcasph slewing down from about 1.8 V on its 10 uA replica for about 600 ns after vdd, and we took that for the cause. It was not. Schematic copies of the deck at slow, run to 2.6 us (`signoff sim` on scratch configurations, `--corner slow`), read 131, 132, 131, 130 and 129 at 7.6 to 11.6 periods with the sha as it was, and 128, 132, 130, 130 and 129 with vcasph's replica at four times the current, which brought vcasph within 50 mV of its final value about 400 ns sooner. Saving the sha's common-mode reference showed the slow node. vref read 1.02, 1.15, 1.25, 1.30 and 1.34 V at 1.6 to 5.6 periods after vdd, against 1.387 V settled, so it settled with about 200 ns, and the inputs' common mode followed it 22 mV below. Its replica ran 10 uA into a diode and 46 kOhm with 2 pF of bypass. The imbalance of the inputs' capacitances turns that drift into a differential current. inn carries the sha's 10 pF matching capacitor and the bench's 1 pF against the photodiode's 10 pF on inp, and with 10 pF more on inn in a copy of the deck the codes read 146, 140, 135, 132 and 131, further off in the same direction. The replica now runs 40 uA from four source units into a diode of sixteen I-V fingers and 11.5 kOhm, the same voltage at four times the current, which costs about 0.1 mW. In the schematic copy vref is then within 44 mV of its final value 1.6 periods after vdd, and the codes read 123, 129, 129, 129 and 128 from 7.6 periods, within one code of the settled 128 from 8.6 periods. The locked deck reads 8.58 periods at slow (`signoff sim signoff/keipipe.toml startup --corner slow`, extracted sha, settled code 128, restart 0.5 periods). With the new layout sha.toml ends SIGNOFF PASS (DRC clean, LVS match), and sha_line on the extracted netlist reads a line error of 0.0227 uA at fast, a gain error of −0.067% at slow and an offset of −0.079 uA at fast, against 0.0226 uA, −0.066% and −0.081 uA before (`signoff run signoff/sha.toml`). The vcasph replica stays at 10 uA.
 - **DAC steps with the four-unit diode.** The offset bench at tt without mismatch (`signoff sim signoff/keipipe.toml offset --corner tt --samples 0`, extracted sha) reads DAC step errors of −0.0158 and −0.0046 uA at stage 1's +16 and −16 uA transitions, against −0.0161 and −0.0035 uA for the old reference (the same deck on a scratch configuration), so they moved by at most 0.0012 uA. Four mismatch samples (`signoff sim signoff/keipipe.toml offset --samples 4`) give step sigmas of 0.054 and 0.073 uA, within the 0.1 uA of the step rows, and 0.32 and 0.34 uA of spread on stage 1's unit against 32 uA, which is the line's own error and drops out of the steps. Four samples bound a sigma only loosely. Their offsets (−0.63 to +0.55 uA) are not those of samples 1 to 4 of the 20-sample record above, so the draws are not the same as in that record, and the two cannot be compared sample by sample.
 
 ## Doubler, fanout and comparator
@@ -201,6 +201,8 @@ Failures met while drawing the sha (layout/sha.tcl). DRC and LVS results come fr
   static took its pseudo-transient in 1 ns steps, because in 10 ns steps a latch left balanced stopped it at slow from the low-end start. With 2 ns steps it ran through at tt, slow and fast and read the same 40 codes as the CI run of 7678cc6 at each corner, so every figure is unchanged (INL 0, 1 and 1 LSB), in 51394, 51992 and 49961 Newton iterations against 54831, 55331 and 53488, and 802, 851 and 885 s of CPU in our runs (`signoff sim` with a copy of the deck, extracted sha).
 
   The start-up bench runs trapezoidal integration at reltol 1e-4 and trtol 20 (xtrtol 20). At reltol 1e-3 and trtol 2 it took 55783 Newton iterations at tt against 58097, 4% fewer, and read 7.5746 and 0.5 periods against 7.5746 and 0.49999 (`signoff sim` at tt, extracted sha). That saving did not justify runs at slow and fast, so the bench keeps its settings.
+
+- **CI run of 9778b0d.** With the comparator's two passes, the block benches at reltol 1e-3 and trtol 2, the 2 ns pseudo-transient steps and the sha's faster common-mode reference, the clean-clone CI run took 2362 s of wall time and gave the figures of the README's table. Its runs add up to about 18,200 s of CPU against about 20,600 s before. dynamic took 1139 s of CPU, where the same deck took 1240, 1474 and 1350 s in the three CI runs before, and read SINAD 49.559 dB and 35.298 mW, against 49.559 dB and 35.19 mW before the sha's reference drew its 30 uA more. Static now reads an INL of 1 LSB at tt as well as at slow and fast, and the lowest loop margin is 66.5° at fast (67.6° at slow), against 67.7° at slow before.
 
 ## Crossings
 
