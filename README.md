@@ -78,7 +78,7 @@ On a fresh machine two commands do all the set-up:
 
 ## CI times
 
-`.ci/run` took 2362 s of wall time on 8 cores on the clean clone of 9778b0d, below the first cut's 2868 s and above the 30 minutes aimed at. Earlier clean-clone runs took 2620, 3073 and 2644 s. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within the CI run of 9778b0d and its CPU time from ngspice's rusage (the post scripts take under a second):
+`.ci/run` took 2362 s of wall time on 8 cores on the clean clone of 9778b0d, below the first cut's 2868 s and above the 30 minutes aimed at. The clean clone of the next commit, c73eb7a, which changed only the docs, took 2762 s for the same figures, with every run taking 15 to 30% more CPU time (dynamic 1483 s, static 939 to 975 s). Earlier clean-clone runs took 2620, 3073 and 2644 s. The converter's configuration runs with every core and the drawn sha's with one worker beside it. The table gives each run's wall time from its start to its end within the CI run of 9778b0d and its CPU time from ngspice's rusage (the post scripts take under a second):
 
 | Bench | Runs in CI | Wall time a run (s) | CPU time a run (s) |
 |---|---|---|---|
@@ -104,7 +104,7 @@ The runs add up to about 18,200 s, against about 20,600 s in the CI run of e4d4b
 | residue (5 runs) | 90,623 to 98,203 | 83,520 to 90,269 |
 | static (3 runs) | 53,488 to 55,331 | 49,961 to 51,992 |
 
-The longest single run is the dynamic bench at tt, 1139 s of CPU in this run, under 20 minutes, but 1240, 1474 and 1350 s in the three CI runs before it on the same deck, so its time depends on the machine's load and the CI time stays in signoff/pending. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
+The longest single run is the dynamic bench at tt, 1139 s of CPU in this run, under 20 minutes, but 1483 s in the run of c73eb7a and 1240, 1474 and 1350 s in the three CI runs before on the same deck, so its time depends on the machine's load and the CI time stays in signoff/pending. Its time goes to the 15 ns after each clock edge, where every rejected time point is rejected for its truncation error at the edges of the phases (doc/design_notes.md, entry on the rejected time points of the dynamic run).
 
 ## Repository
 
