@@ -282,3 +282,9 @@ and a part named there is not built yet.
        a quarter of the resistance, and the start-up row at slow reads 8.58 periods on the
        extracted sha (doc/design_notes.md).
      - startup (row startup_periods) at tt, slow and fast
+   * - 33
+     - The README gave the start-up row without its mid-scale input, which hides the wake, and
+       the transistor SINAD without saying the transient is noiseless.
+     - minor
+     - The README names both and adds SINAD with the noise estimate.
+     - startup, dynamic

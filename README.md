@@ -34,9 +34,9 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Decisions of stages 5 and 6, sides of the flash's middle threshold, over the static points | at least 3, 3, 2 | 3, 3, 2 | tt, slow, fast |
 | Code one period after a full-scale step, against the code eight periods later | within 1 code | 1 | tt, slow, fast |
 | Code at 160 uA / error after its return | 255 / within 1 code | 255 / 0 | tt, slow, fast |
-| SINAD near 1 MHz on transistors | at least 45 dB | 49.56 dB | tt |
+| SINAD near 1 MHz on transistors, noiseless transient | at least 45 dB | 49.56 dB (46.4 dB with the front end's estimated noise added in power) | tt |
 | Power while converting | at most 37 mW | 35.30 mW | tt, 3.3 V |
-| Periods from power-up until the codes stay within one code | at most 10 | 8.58 | slow (6.57 at tt and fast) |
+| Periods from power-up until the codes stay within one code (1 us ramp of vdd and vddd, counted from vdd at 99%, input at mid-scale) | at most 10 | 8.58 | slow (6.57 at tt and fast) |
 | Periods from a clock restart after 5 us until the codes stay within one code | at most 10 | 0.5 | tt, slow, fast |
 | Input-referred offset sigma of the sha and stages 1 and 2 | at most 2 uA (aim 1.5 uA) | 1.41 uA | tt, 20 mismatch samples |
 | DAC step error sigma at stage 1's +16 and −16 uA transitions | at most 0.1 uA | **0.106, missed**, and 0.084 uA | tt, 20 mismatch samples |
@@ -47,7 +47,7 @@ Every figure below is from ngspice on the kit's models with the correction logic
 | Threshold lines against 4 and 8 uA | within ±1% | +0.51% | fast |
 | DAC unit 500 ns after vdd is up, against its settled current | within ±0.5% | +0.20% | fast |
 
-The start-up row read 10.58 periods at slow in the CI runs before the sha's common-mode reference was made faster (doc/design_notes.md, Start-up at slow). The INL at tt now reads 1 LSB, where those runs read 0.
+Until the converter has woken, its codes read near mid-scale whatever the input, so with the input at the low end of the range, or after a faster supply ramp, the codes take longer than 10 periods. The specification sets no start-up time, and the start-up rows are the project's own. The start-up row read 10.58 periods at slow in the CI runs before the sha's common-mode reference was made faster (doc/design_notes.md, Start-up at slow). The INL at tt now reads 1 LSB, where those runs read 0.
 
 The S/H offset rows, like the locked offset and gain rows of the converter, run at corners without mismatch, where the symmetry of the circuit alone keeps them near zero (the static offset and gain error read exactly 0). Over mismatch the offset bench (sha and stages 1 and 2, 20 samples at tt, in CI) gives an input-referred offset sigma of 1.41 uA in this run. The sha, the DAC line and the doubler gained devices since the earlier records, so these 20 samples draw other mismatch values than the records in doc/design_notes.md, where the same bench gave 1.88 uA and sha_line alone an offset sigma of 1.38 uA (`make mismatch`, `make drift`). The DAC step sigma at +16 uA is 0.106 uA, over its limit. The DAC units match as sized, and most of the step comes from the gain of stage 1's output mirror and of stage 2's V-I pair. Stage 1's mirror at 3 um brought the step within its limit but made the return from over range two codes off at fast, so it was taken back (doc/design_notes.md, DAC step sigma). signoff/sha.toml checks the drawn sha alone: zero DRC errors, an LVS match, the planted layout fault caught by LVS, and the three S/H rows on its extracted netlist (SIGNOFF PASS in the same CI run). The rows not met, and the parts not built yet, are listed in signoff/pending, which CI prints: the DAC step sigma, the CI time, the static rows at the ss, 85 °C, 2.7 V crossing (outside CI), and, from the mismatch records, the untrimmed offset, the S/H offset and the stage-1 gain of a few samples (doc/design_notes.md).
 
@@ -57,7 +57,7 @@ The sha's layout (232 by 457 um) is drawn by layout/sha.tcl, and the picture is 
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
-The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.6 dB.
+The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.6 dB. ngspice's devices are silent in transient, so this SINAD holds quantization and distortion but no device noise. From its SINAD and the 60.42 uA peak of the drive, its noise and distortion come to 0.142 uA rms, about the 0.144 uA of quantization alone. The front end's noise is an estimate from .noise, 0.146 uA rms at tt (`make noise`, schematic sha, doc/design_notes.md, Noise estimate). Added in power to the same run, it puts SINAD at 46.4 dB, 1.4 dB above the 45 dB at typical. That figure is arithmetic on the run's SINAD, not a simulation.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
