@@ -57,7 +57,7 @@ The sha's layout (232 by 457 um) is drawn by layout/sha.tcl, and the picture is 
 
 ![Spectrum of the dynamic run](doc/spectrum.png)
 
-The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.6 dB. ngspice's devices are silent in transient, so this SINAD holds quantization and distortion but no device noise. From its SINAD and the 60.42 uA peak of the drive, its noise and distortion come to 0.142 uA rms, about the 0.144 uA of quantization alone. The front end's noise is an estimate from .noise, 0.146 uA rms at tt (`make noise`, schematic sha, doc/design_notes.md, Noise estimate). Added in power to the same run, it puts SINAD at 46.4 dB, 1.4 dB above the 45 dB at typical. That figure is arithmetic on the run's SINAD, not a simulation.
+The spectrum comes from the dynamic bench at tt in the CI run above (extracted sha, the other blocks schematic), plotted by benches/spectrum_plot.py as `make sim` does: 64 samples of a 1.09375 MHz sine at −0.5 dBFS, SINAD 49.6 dB. ngspice's devices are silent in transient, so this SINAD holds quantization and distortion but no device noise. The codes of the same deck in the clean-clone CI run of 08beabb, which read the same SINAD (49.5588 dB), hold a tone of 60.29 uA peak and 0.142 uA rms of noise and distortion, about the 0.144 uA of quantization alone. The front end's noise is an estimate from .noise, 0.146 uA rms at tt (`make noise`, schematic sha, doc/design_notes.md, Noise estimate). Added in power to the same run, it puts SINAD at 46.4 dB, 1.4 dB above the 45 dB at typical. That figure is arithmetic on those codes, not a simulation.
 
 Rows not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
